@@ -1,0 +1,61 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export TMPDIR := /tmp
+
+CELLS := wlr_ota hair_cell comparator alpha_dac bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists schematics cosim setup cal test signoff logic-reset clean
+all: netlists cosim
+
+# tools the project needs beside the machine's EDA set (signoff, ngspice, xschem, verilator)
+setup:
+	@command -v signoff ngspice xschem verilator > /dev/null || { echo "missing one of signoff ngspice xschem verilator"; exit 1; }
+	@command -v g++ > /dev/null || { apt-get update -qq && apt-get install -y -qq g++; }
+	@python3 -c 'import numpy, pytest' 2> /dev/null || python3 -m pip install -q numpy pytest
+
+# main job: power-on calibration of the whole circuit at the typical corner
+cal: setup all
+	signoff sim signoff/sutqtrim.toml cal --corner tt
+
+test: setup
+	python3 -m pytest -q tests
+
+signoff: setup all
+	signoff run signoff/sutqtrim.toml
+
+netlists: $(NETLISTS)
+
+# the leaf schematics are written from the device tables in xschem/gen
+schematics:
+	for cell in $(CELLS); do python3 xschem/gen/$$cell.py || exit 1; done
+
+# xschem exits 1 with no netlist when $HOME has no .xschem, and drops runs
+# that share its undo files, so both are set for every call.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+RTL := rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv rtl/qtrim_cosim.sv
+cosim: build/cosim/qtrim_cosim.so
+
+# vlnggen names the library after the first .v source, and these are .sv,
+# so it writes a bare .so that is renamed here
+build/cosim/qtrim_cosim.so: $(RTL)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- --top-module qtrim_cosim $(abspath $(RTL)) > vlnggen.log 2>&1 \
+		|| { tail -n 20 vlnggen.log; exit 1; }
+	mv $(@D)/.so $@
+
+# reset test of the search logic in Icarus; prints reset_unknowns
+logic-reset: build/logic/reset.vvp
+	vvp -n $<
+
+build/logic/reset.vvp: tb/qtrim_reset_tb.sv rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+clean:
+	rm -rf build

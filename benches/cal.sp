@@ -1,0 +1,80 @@
+sutqtrim power-on calibration, whole circuit with the search logic
+
+.include ../build/xschem/wlr_ota.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/alpha_dac.spice
+.include ../build/xschem/hair_cell.spice
+.include ../build/xschem/comparator.spice
+.include ../spice/sos.spice
+.include ../spice/sutqtrim_afe.spice
+.include digital_io.spice
+
+.param vddd=1.2
+.param step=40m
+
+* supplies ramp up in 1 us from zero, since the run starts from power-on without an operating point
+vdd vdd 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
+
+* reference current, PTAT and 1 uA at 27 C, from a source of 100 MOhm output resistance
+* fed from its own supply, so the supply rows count only what the IP draws
+vref_supply ref_supply 0 pwl(0 0 1u {vdd})
+biref ref_supply iref_src i = 1u*(temper + 273.15)/300.15
+rsource iref_src 0 100meg
+vref_meter iref_src iref 0
+
+* input: vdd/2 through 10 kOhm, a 40 mV step in reset and back after the search
+vsig sig 0 pwl(0 0 1u {vdd/2} 5u {vdd/2} 5.01u {vdd/2 + step} 340u {vdd/2 + step} 340.01u {vdd/2})
+rsig sig vin 10k
+
+* logic pins: 250 kHz clock, reset released at 40 us
+vclk clk 0 pulse(0 {vddd} 2u 10n 10n 1.99u 4u)
+vpor por_n 0 pwl(0 0 40u 0 40.1u {vddd})
+vpdr pd_req 0 0
+vreq cal_req 0 0
+
+xdut vin bp_p bp_n iref code5 code4 code3 code2 code1 code0 kick mute pd trip vdd 0 sutqtrim_afe
+xio clk por_n pd_req cal_req trip code5 code4 code3 code2 code1 code0 kick mute pd
++ cal_busy cal_done cal_err vddd digital_io
+
+* next stage on bp_p and bp_n, on its own supply
+vnext_supply next_supply 0 pwl(0 0 1u {vdd})
+xnext bp_p bp_n next_out next_tail 0 next_supply next_supply 0 wlr_ota
+inext next_supply next_tail 1u
+vnext next_out 0 {vdd/2}
+
+.options method=gear reltol=1e-4 maxord=2
+.control
+save v(bp_p) v(bp_n) v(cal_done) v(cal_err) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vddd) i(vnext)
+tran 10n 380u 0 20n uic
+
+let bp = v(bp_p) - v(bp_n)
+let code_now = 32*(v(code5) gt 0.5) + 16*(v(code4) gt 0.5) + 8*(v(code3) gt 0.5) + 4*(v(code2) gt 0.5) + 2*(v(code1) gt 0.5) + (v(code0) gt 0.5)
+set wr_singlescale
+wrdata cal.txt bp v(cal_done) code_now
+
+* logic levels are read at 0.5 V, inside the swing at every corner
+meas tran done_at when v(cal_done) = 0.5 rise = 1
+let cal_time_us = (done_at - 40.05u) * 1e6
+print cal_time_us
+
+let level = 0.5
+meas tran bit5 find v(code5) at = 335u
+meas tran bit4 find v(code4) at = 335u
+meas tran bit3 find v(code3) at = 335u
+meas tran bit2 find v(code2) at = 335u
+meas tran bit1 find v(code1) at = 335u
+meas tran bit0 find v(code0) at = 335u
+meas tran err_level find v(cal_err) at = 335u
+let code = 32*(bit5 gt level) + 16*(bit4 gt level) + 8*(bit3 gt level) + 4*(bit2 gt level) + 2*(bit1 gt level) + (bit0 gt level)
+let cal_err = err_level gt level
+print code cal_err
+
+* both supplies, over a quiet stretch after calibration
+meas tran analog_current avg i(vdd) from = 300u to = 338u
+meas tran logic_current avg i(vddd) from = 300u to = 338u
+let i_active_ua = -analog_current * 1e6
+let i_logic_ua = -logic_current * 1e6
+print i_active_ua i_logic_ua
+.endc
+.end

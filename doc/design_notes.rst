@@ -1,0 +1,140 @@
+Design notes
+============
+
+Each entry is a failure met during design, with its cause and the fix. Figures come from the
+schematic unless an entry says otherwise.
+
+wlr_ota and sos
+---------------
+
+Linear range of 430 mV
+   The well-input pair of wlr_ota gives V_L of 432 mV at tt against the 160 mV of the plan. The
+   well of an sg13_lv_pmos couples to the channel with only 1 - kappa of about 0.13, so the
+   pair's range is about 2 U_T / (1 - kappa). The range was kept, since it helps linearity, and
+   C1 and C2 were sized for 370 fF a node. A 160 mV range would need an output mirror gain of
+   2.5 and about 1.5 uA more for each microampere of tail.
+
+Five-transistor well-input OTA
+   In follower use the output of a five-transistor OTA sits at its own well level, above the
+   common source node (0.23 to 0.39 V), so the mirror load cannot work. The cell uses the
+   symmetric load of the wide-linear-range amplifier, two diode loads with output mirrors, at
+   the cost of one more tail current in every OTA.
+
+Wide pMOS fingers
+   In the kit's models, pMOS fingers wider than about 15 um lose current per micrometre (half at
+   20 um, and the threshold rises by 150 mV at 40 um). Every finger is kept at 10 um or less.
+
+Mirror gain of the OTA
+   Weak-inversion nMOS mirrors changed their current by 23% between 0.2 and 0.6 V of drain
+   voltage, even at L = 5 um, which gave a mirror gain of 1.24 and a DC gain of 8. nMOS
+   cascodes with their gates on the tail node raised the gain to 37 dB.
+
+Section oscillating at alpha = 1.5
+   Mirrors of 50 um2 lagged 18 degrees at 1 MHz, and the edge moves down by twice the lag. The
+   mirrors were cut to 6/2 um (nMOS) and 1/2 um (pMOS), which leaves 5.4 degrees of lag and the
+   edge at alpha = 1.87. The cost is 2.5% sigma of G mismatch. The lag still grows with current,
+   because the mirrors are in moderate inversion, so the edge is 1.90 at 0.5x I_T and 1.82 at
+   2x I_T.
+
+Droop of the held input
+   With FI1's input left floating on its own well while muted, the well leaked 0.24 nA at 85 C
+   and the held input fell from 0.66 V to 0.24 V within the search. While muted, the input is now
+   tied to a mid-supply divider of two long pMOS gated by mute, which holds 0.658 V at ff_hot
+   and 0.540 V at ss_cold and draws 7 to 60 nA only while muted.
+
+Well-source junction at ss_cold
+   At ss_cold, 2.4 uA and 0.24 V of input, the well-source junction of an input device is
+   forward biased by 141 mV. The gates are already at vss, so the bias cannot be lowered. The
+   well current there is 2 fA, and the bias was accepted.
+
+hair_cell and comparator
+------------------------
+
+Follower loop on a plain five-transistor amplifier
+   The detector loop had 30 degrees of phase margin at 25 nA of rectifier current. Slowing the
+   amplifier for 45 degrees left it unable to cross the rectifiers' dead zone of about 0.5 V, so
+   I_hr stayed near zero from 8 to 30 mV of input, the failing case of R2 again. A class-AB level
+   shift between the rectifier gates (a replica pair of an nMOS follower and a pMOS diode) removes
+   the dead zone at about 3 nA of standing current, and the follower amplifier is a symmetric
+   one with well inputs. A single nMOS level shift had left 0.35 V of dead zone at ss_cold.
+
+DC servo of the gain stage at ff_hot
+   The servo's nMOS mirror leaked 5.7 nA at Vgs = 0, more than the servo current, so the
+   feedback node sat at 0.43 V and the gain fell to 1. The mirror is now 0.3/20 um and the tail
+   0.3/40 um. A first servo corner near 500 kHz was moved to about 100 kHz with a 1.3 nA tail and
+   a larger Cg.
+
+Start-up of the gain stage
+   From a feedback node at 0 V the gain stage took 65 us to leave its rail. An anti-parallel
+   nMOS clamp between the feedback node and the input cut this to 14 us at tt. It is still 38 us
+   at ss_cold. The detector is powered up with mute at the start of a search, so this delay falls
+   on the first trial (code 32), which lies below the edge near code 43 and must not trip anyway.
+   The start-up delay still needs a fix of its own.
+
+Comparator threshold of 60 mV at ff_hot
+   The sink diode ran at Vgs = 84 mV, below 4 kT/q, and the power-down nMOS on ihr leaked 3.4 nA,
+   which nearly doubled I_th. The sink units are 0.15/20 um, power-down acts at the output NOR,
+   and the clear device on ihr is long. A 2.4 us release at ss_cold was cut by taking the
+   integrating capacitor from 50 to 35 fF.
+
+Long mirrors in the follower amplifier
+   Mirrors of 0.5/4 um were meant to halve the power-down leakage but slowed the tracking, and
+   the threshold rose to 40 mV at ff_hot. They were reverted, and power-down turns the output
+   mirror off with its own pull-up instead.
+
+alpha_dac and bias
+------------------
+
+Weak-inversion nMOS mirrors of the bias
+   With the iref diode at Vgs = 0.2 V, sinks held at 0.8 V gave 1.27 to 1.42 times iref, because
+   the drain-induced barrier lowering of the lv nMOS in subthreshold is strong (37% between 0.2
+   and 0.8 V of drain voltage even at L = 4 um). The nMOS mirror runs in strong inversion at
+   0.5/16 um, with the diode near 0.63 V, and the sinks are within 1 to 3%. The 0.25x and 0.1x
+   sinks are ratioed by length, since units at that density would need a twentieth of a width.
+
+Leaky gate switches of the DAC
+   Off switches of minimum length leaked from gate nets at vdd into the gate line and gave a DNL
+   of -0.23 LSB at ff_hot. The switches are 0.5 um long, and the DNL is now -0.03 LSB.
+
+Slow simulation with the DAC asleep
+   With the gate line at vdd in power-down and nothing drawing from it, a transient with a 2 ns
+   step crawled at ss_cold. Steps of 10 ns run normally, and the benches use them.
+
+Pedestal and back-off
+   The oscillation edge of the section sits at alpha = 1.87 (failure above), not 2. With the
+   planned pedestal of 1.24 the edge fell at code 32, so a low edge from mismatch would saturate
+   the back-off at code 0, and with N_B = 26 the damping of 0.91 per unit of alpha left Q at 2.42
+   at 2x I_T and ff_hot. The pedestal is 1.00 (edge near code 43), N_B is 28, C_NOM is 24 (alpha
+   1.48 before trim), and edges from 28 to 58 are accepted, which keeps the trimmed
+   I_alpha/I_T at 1.6 or less.
+
+Whole circuit
+-------------
+
+Operating point at ss_cold
+   The operating point of the whole circuit with the co-simulated logic did not converge at
+   ss_cold ("too many analog/event-driven solution alternations" at the trip receiver). The
+   whole-circuit benches start from power-on instead, with every supply ramped from zero in 1 us
+   and no operating point (uic), which is also the sequence the power-on calibration sees.
+
+Supply current over the limit
+   The first whole-circuit run drew 12.9 uA at tt. It counted the bench's reference current and
+   the next-stage load, which are now fed from their own bench supplies, and the detector ran
+   outside the search. The hair cell and the comparator are now powered down whenever mute is
+   low, since they have no use outside a search, which leaves 9.8 uA at tt.
+
+Logic reset in co-simulation
+   Verilator sees no falling edge on a por_n that is low from time zero, so the asynchronous
+   reset never acted and the search state stayed at zero. The gated clock also runs while reset
+   is asserted, so a clock edge resets the state, which holds in silicon as well.
+
+Power-down leakage of wlr_ota
+   In power-down each wlr_ota drew about 70 nA at ff_hot. Its tail is off, but the lv nMOS
+   cascode and mirror below the output mirror leak tens of nanoamperes at Vgs = 0 and 85 C, and
+   the diode-connected P1 fed that leakage and P2 copied it, so the four cells of the section
+   took 310 nA against an analog share of 100 nA. Holding the mirror gate at vdd alone did not
+   help, since the pull-up then fed the same leakage. The diode connection of P1 now runs
+   through a pMOS switch that opens in power-down while a pull-up holds the mirror gate at vdd,
+   so the only path left is the off current of two pMOS (0.1 nA each). The section then draws
+   23 nA asleep at ff_hot, and wlr_ota and sos gained the ports pd and en (en is the complement
+   of pd).

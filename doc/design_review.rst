@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan. Each finding below was shown with a failing case, checked against the plan's numbers and
+the kit's files, and fixed in the plan. No requirement was eased. The last column gives the
+state of the test or run that covers the finding in this revision of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 20 11
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The quench takes the DAC to code 0 and the next trial code loads up to 63 cold unit gates
+       onto a gate line fed by 0.2 uA. The line recovers in 3 to 5 us, the kick fired in the same
+       cycle dies, trips start only near alpha 2.05 and the trimmed Q reaches 2.4 to 2.5.
+     - serious
+     - The trial code is applied one cycle before the kick, the kick returns low only in the
+       quench, and the DAC reference is 1 uA so the line settles within 2 us at ss_cold.
+     - dac bench (dac_settle_us at ss_cold); cal bench (q_after, cal_time_us)
+     - run
+   * - R2
+     - The rectifying follower of the hair cell has its pole near f0 at the 25 mV threshold. With
+       the loop gain needed to cross the rectifiers' dead zone the loop has 12 degrees of phase
+       margin, and with 45 degrees a threshold-level signal never trips.
+     - serious
+     - A gain stage of about 8 ahead of the rectifiers, so they work at about 200 mV. The loop is
+       measured at the rectifier current of a threshold-level signal.
+     - loops bench (det_pm_deg); detector bench at 1 MHz
+     - run
+   * - R3
+     - The one-sided decision offset centred the trimmed alpha at 1.505. With the lower gm/I of
+       an FB cell carrying 1.5 to 2 times the FI current and the drift at 0.5x and 2x I_T, alpha
+       reaches 1.587 (Q 2.42).
+     - serious
+     - N_B = 26. FB is two wlr_ota cells with tails tied, so each runs at the FI current density
+       at the edge. Inversion coefficient 0.05 or less at 2x I_T.
+     - wake bench (q_half_it, q_double_it); cal bench (q_after)
+     - run
+   * - R4
+     - The alpha-gain mismatch line ignored V_L mismatch. Meeting it worst-case needs 76 um2
+       input devices whose gate capacitance halves f0.
+     - serious
+     - Random terms add by RSS (alpha-gain sigma 2.5%), gate and load capacitance count in C,
+       and v1 and v2 carry equal capacitance within 1%.
+     - cal bench over the 10-sample mismatch set (q_cal_mismatch); model yield
+     - run on the cal bench; the model is not built
+   * - R5
+     - bp is DC-coupled and carries FI2's offset. "bp below 1 mV" is then never true, and a
+       2 mV baseline turns the decrement of a Q = 2 ring into Q of about 8.
+     - serious
+     - Q and the quiet time are measured about bp's settled mean, with a 40 mV step.
+     - tests/test_meas.py (ring-down and quiet time with a DC offset); cal bench
+     - run
+   * - R6
+     - The kit's Liberty gives 1 to 3 nA a flop at ff and 85 C, so 30 flops and 100 gates keep
+       150 to 250 nA in power-down against a 100 nA share.
+     - serious
+     - The share is split analog 100 nA and logic 150 nA, with the logic share simulated from
+       the routed netlist in the kit's cell transistors at ff_hot.
+     - wake bench (i_pd_na)
+     - analog share run; the routed logic netlist is not built
+   * - R7
+     - A clock running in power-down costs about 8 nA a flop at 250 kHz.
+     - serious
+     - The clock is gated with the kit's clock-gate cell whenever no search runs; i_pd is
+       measured with the bench clock running.
+     - wake bench (i_pd_na); logic bench
+     - clock gate in rtl/qtrim_ctrl.sv; logic bench not built
+   * - R8
+     - The stock flow fills with decap cells that leak about 260 nA at 60% utilisation.
+     - serious
+     - FILL_CELLS without decaps; leakage from the routed netlist.
+     - flow bench; wake bench
+     - flow not built
+   * - R9
+     - cal_req while asleep searches with the analog off and retains code 38 (Q near 8);
+       pd_req during a search powers the analog down mid-search.
+     - serious
+     - A search runs only with pd low, cal_req counts only while pd_req is low, pd is held low
+       during a search, and no trip at code 63 keeps the previous code.
+     - logic bench (every sequence, self-checking)
+     - in rtl/qtrim_ctrl.sv; logic bench not built
+   * - R10
+     - pd released through a two-flop synchroniser adds 4 to 12 us to the 10 us wake.
+     - minor
+     - Outside a search pd = pd_req combinationally; wake time counts from pd_req falling.
+     - wake bench (gain_settle_us); logic bench
+     - run on the wake bench
+   * - R11
+     - A saturated oscillation grows when I_alpha/I_T > 1.618, and an edge at code 50 or above
+       left a trimmed ratio over 1.62.
+     - serious
+     - Pedestal 1.24, accepted edges 26 to 44 so the trimmed ratio stays at 1.6 or less, cal_err
+       outside; the wake bench wakes from drifted nodes.
+     - wake bench; logic bench (cal_err)
+     - run on the wake bench; logic bench not built
+   * - R12
+     - A 3 mV tone at f0 during the power-on calibration trips trial 40 and the code comes out
+       14 (Q 1.67).
+     - minor
+     - A kit MOS mute at FI1's input, open while the search runs.
+     - calibration with a 3 mV tone at f0, outside CI
+     - not run yet
+   * - R13
+     - The noise estimate counted one OTA; three give about 330 uV rms for C = 1 pF.
+     - minor
+     - The expected figure is recorded; the stretch row may stay unmet.
+     - noise bench (vn_uv, stretch)
+     - run

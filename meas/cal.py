@@ -1,0 +1,46 @@
+"""Figures of the calibration bench from its band-pass record (time, bp, cal_done)."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .quiet import quiet_time
+from .ringdown import ringdown
+from .waveform import MeasurementError, first_rise, load, window
+
+
+def figures(path, before_step, reset_release, after_step, stop=None):
+    time, bp, done = load(path, 3)
+    done_at = first_rise(time, done, done.max() / 2)
+    if not reset_release < done_at < after_step:
+        raise MeasurementError(f"cal_done rises at {done_at * 1e6:.4g} us, outside the search")
+    found = {}
+    found["q_before"], found["f0_before_khz"] = ringdown(*window(time, bp, before_step, reset_release), start=before_step)
+    found["q_after"], found["f0_khz"] = ringdown(*window(time, bp, after_step, stop), start=after_step)
+    found["quiet_us"] = quiet_time(*window(time, bp, done_at, after_step), start=done_at) * 1e6
+    found["f0_before_khz"] /= 1e3
+    found["f0_khz"] /= 1e3
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.cal")
+    parser.add_argument("file", nargs="?", help="record written by the bench (default: $SIGNOFF_DIR/cal.txt)")
+    parser.add_argument("--before-step", type=float, required=True, help="step applied in reset (s)")
+    parser.add_argument("--reset-release", type=float, required=True, help="por_n release (s)")
+    parser.add_argument("--after-step", type=float, required=True, help="step applied after calibration (s)")
+    args = parser.parse_args(argv)
+    path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "cal.txt"
+    try:
+        found = figures(path, args.before_step, args.reset_release, args.after_step)
+    except MeasurementError as error:
+        print(f"cal: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

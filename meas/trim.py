@@ -1,0 +1,147 @@
+"""Trim search on the section and alpha DAC alone, then a THD or .noise run at the trimmed code.
+
+The edge is found as the search logic finds it: from the MSB, a trial code is kept when a kicked
+ring does not grow. This stands in for the detector, so these figures rest on the filter alone.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .thd import thd
+from .waveform import MeasurementError, load, window
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def back_off():
+    """N_B as the search logic has it, so the two never differ."""
+    match = re.search(r"N_B\s*=\s*6'd(\d+)", (ROOT / "rtl" / "qtrim_ctrl.sv").read_text())
+    if not match:
+        raise MeasurementError("rtl/qtrim_ctrl.sv gives no N_B")
+    return int(match[1])
+
+CIRCUIT = """
+.include "{netlist}"
+.include "{root}/spice/sos.spice"
+vdd vdd 0 {{vdd}}
+biref vdd iref_src i = 1u*(temper + 273.15)/300.15
+rsource iref_src 0 100meg
+vref_meter iref_src iref 0
+vpd pd 0 0
+vmute mute 0 0
+{code_sources}
+xbias iref pd tail_fi1 tail_fi2 bias_dac bias_hc bias_cmp vdd 0 bias
+xdac code5 code4 code3 code2 code1 code0 tail_fb pd bias_dac vdd 0 alpha_dac
+xsos vin bp_p bp_n kick mute pd tail_fi1 tail_fi2 tail_fb vdd 0 sos
+xnext bp_p bp_n next_out next_tail 0 vdd vdd 0 wlr_ota
+inext vdd next_tail 1u
+vnext next_out 0 {{vdd/2}}
+* bias loads that the detector would present
+vhc bias_hc 0 {{vdd - 0.4}}
+vcmp bias_cmp 0 {{vdd - 0.4}}
+xhair_load bp_n 0 cparasitic c=20f
+rsig sig vin 10k
+"""
+
+
+def code_sources(code):
+    return "\n".join(f"vcode{bit} code{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(6))
+
+
+def run(deck_text, folder, name):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in done.stdout.splitlines() if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
+    if done.returncode or bad:
+        raise MeasurementError(f"ngspice failed on {deck}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return done.stdout
+
+
+def grows(time, value, kick_at, early=(3e-6, 8e-6), late=(25e-6, 30e-6)):
+    """Whether the ring after a kick is larger late than early, measured about its own mean."""
+    spans = []
+    for begin, end in (early, late):
+        t, v = window(time, value, kick_at + begin, kick_at + end)
+        spans.append(float(np.max(v) - np.min(v)))
+    return spans[1] > spans[0]
+
+
+def header(corner_header):
+    return f'* trim search\n.include "{corner_header}"\n'
+
+
+def trial(code, environment, folder):
+    body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code))
+    body += "vsig sig 0 {vdd/2}\nvkick kick 0 pwl(0 0 5u 0 5.005u {vdd})\n"
+    body += ".options method=gear reltol=1e-4\n.control\nsave v(bp_p) v(bp_n)\ntran 10n 40u 0 20n\n"
+    body += "let bp = v(bp_p) - v(bp_n)\nset wr_singlescale\nwrdata trial.txt bp\n.endc\n.end\n"
+    run(header(environment["header"]) + body, folder, f"trial{code}")
+    time, bp = load(folder / "trial.txt")
+    return grows(time, bp, 5e-6)
+
+
+def search(environment, folder):
+    edge = 0
+    for bit in range(5, -1, -1):
+        if not trial(edge | 1 << bit, environment, folder):
+            edge |= 1 << bit
+    return edge, max(edge - back_off(), 0)
+
+
+def measure_thd(code, environment, folder, amplitude=20e-3, frequency=1e6):
+    body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code))
+    body += f"vsig sig 0 sin({{vdd/2}} {amplitude} {frequency})\nvkick kick 0 0\n"
+    body += ".options method=gear reltol=1e-4\n.control\nsave v(bp_p) v(bp_n)\ntran 5n 40u 0 5n\n"
+    body += "let bp = v(bp_p) - v(bp_n)\nset wr_singlescale\nwrdata tone.txt bp\n.endc\n.end\n"
+    run(header(environment["header"]) + body, folder, "tone")
+    time, bp = load(folder / "tone.txt")
+    return thd(time, bp, frequency, start=18e-6, periods=20)
+
+
+def measure_noise(code, environment, folder):
+    body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code))
+    body += "vsig sig 0 dc {vdd/2} ac 1\nvkick kick 0 0\n"
+    body += ".control\nnoise v(bp_p, bp_n) vsig dec 50 200k 5meg\nsetplot noise2\nprint onoise_total\n.endc\n.end\n"
+    text = run(header(environment["header"]) + body, folder, "noise")
+    match = re.search(r"onoise_total\s*=\s*(\S+)", text)
+    if not match:
+        raise MeasurementError("the noise run printed no onoise_total")
+    return float(match[1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.trim")
+    parser.add_argument("figure", choices=["thd", "noise"])
+    args = parser.parse_args(argv)
+    try:
+        environment = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir")}
+    except KeyError as missing:
+        print(f"trim: {missing} is not set; this runs as a signoff command bench", file=sys.stderr)
+        return 1
+    folder = Path(environment["dir"])
+    try:
+        edge, code = search(environment, folder)
+        print(f"edge_code = {edge}")
+        print(f"trim_code = {code}")
+        if args.figure == "thd":
+            print(f"thd_pct = {measure_thd(code, environment, folder):.6g}")
+        else:
+            print("note: an estimate from .noise of the trimmed section, which runs unclocked")
+            print(f"vn_uv = {measure_noise(code, environment, folder) * 1e6:.6g}")
+    except MeasurementError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

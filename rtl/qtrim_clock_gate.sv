@@ -1,0 +1,18 @@
+module qtrim_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 cell (.GCLK(gated_clk), .CLK(clk), .GATE(enable));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule

@@ -1,0 +1,313 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import phase_margin, quiet, ringdown, settle, thd
+from meas.waveform import MeasurementError, load
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def uneven_time(stop, count=4000, seed=7):
+    """ngspice's time steps are uneven, so the known answers are sampled unevenly too."""
+    rng = np.random.default_rng(seed)
+    return np.sort(np.concatenate([np.linspace(0, stop, count), rng.uniform(0, stop, count // 4)]))
+
+
+def ring(time, q, f0=1e6, amplitude=0.04, offset=0.6, delay=0.0):
+    omega_0 = 2 * math.pi * f0
+    sigma = omega_0 / (2 * q)
+    omega_d = math.sqrt(omega_0**2 - sigma**2)
+    t = np.maximum(time - delay, 0)
+    return offset + amplitude * np.exp(-sigma * t) * np.sin(omega_d * t)
+
+
+def write(path, *columns):
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+# ring-down Q and f0
+
+@pytest.mark.parametrize("q", [1.7, 2.0, 2.3, 4.0])
+def test_ringdown_known_q(q):
+    time = uneven_time(40e-6)
+    found_q, found_f0 = ringdown.ringdown(time, ring(time, q, amplitude=0.2))
+    assert found_q == pytest.approx(q, rel=0.01)
+    assert found_f0 == pytest.approx(1e6, rel=0.01)
+
+
+def test_ringdown_about_settled_mean_with_offset():
+    # a 2 mV baseline would read as Q near 8 if peaks were taken about zero
+    time = uneven_time(30e-6)
+    value = ring(time, 2.0, offset=0.002, amplitude=0.04, delay=2e-6)
+    assert ringdown.ringdown(time, value)[0] == pytest.approx(2.0, rel=0.02)
+    assert ringdown.ringdown(time, value - 0.002, mean=0.0)[0] == pytest.approx(2.0, rel=0.02)
+    with pytest.raises(MeasurementError):
+        ringdown.ringdown(time, value, mean=0.0)
+
+
+def test_ringdown_f0_scales():
+    time = uneven_time(80e-6)
+    assert ringdown.ringdown(time, ring(time, 2.0, f0=0.5e6, amplitude=0.2))[1] == pytest.approx(0.5e6, rel=0.01)
+
+
+def test_ringdown_sign_of_the_step():
+    time = uneven_time(40e-6)
+    rising = ringdown.ringdown(time, ring(time, 2.0, amplitude=0.2))
+    falling = ringdown.ringdown(time, ring(time, 2.0, amplitude=-0.2))
+    assert rising[0] == pytest.approx(falling[0], rel=0.01)
+
+
+def test_ringdown_growing_ring_fails():
+    time = uneven_time(20e-6)
+    with pytest.raises(MeasurementError):
+        ringdown.ringdown(time, ring(time, -8.0, amplitude=0.005))
+
+
+def test_ringdown_too_small_fails():
+    time = uneven_time(40e-6)
+    with pytest.raises(MeasurementError):
+        ringdown.ringdown(time, ring(time, 2.0, amplitude=0.002))
+
+
+def test_ringdown_command(tmp_path):
+    time = uneven_time(40e-6)
+    path = write(tmp_path / "ring.txt", time, ring(time, 2.0, amplitude=0.2))
+    done = subprocess.run([sys.executable, "-m", "meas.ringdown", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["q"]) == pytest.approx(2.0, rel=0.01)
+    assert float(figures["f0_khz"]) == pytest.approx(1000, rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["garbled_ring.txt", "short_ring.txt", "backwards_ring.txt", "absent.txt"])
+def test_ringdown_bad_input_fails(name):
+    done = subprocess.run([sys.executable, "-m", "meas.ringdown", str(CASES / name)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "q =" not in done.stdout
+
+
+# quiet time
+
+def test_quiet_time_known():
+    # 20 mV ring at Q = 2 falls below 1 mV after ln(20)/sigma from its start
+    time = uneven_time(60e-6)
+    value = ring(time, 2.0, amplitude=0.02, offset=0.003, delay=5e-6)
+    seconds = quiet.quiet_time(time, value, start=1e-6)
+    sigma = 2 * math.pi * 1e6 / 4
+    assert 4e-6 + 0.6 * math.log(20) / sigma < seconds < 4e-6 + math.log(20) / sigma
+
+
+def test_quiet_time_counts_from_start():
+    time = uneven_time(60e-6)
+    value = ring(time, 2.0, amplitude=0.02, delay=5e-6)
+    assert quiet.quiet_time(time, value, 1e-6) - quiet.quiet_time(time, value, 3e-6) == pytest.approx(2e-6, abs=1e-9)
+
+
+def test_quiet_time_never_quiet_fails():
+    time = uneven_time(20e-6)
+    with pytest.raises(MeasurementError):
+        quiet.quiet_time(time, ring(time, 40.0, amplitude=0.05), 0.0)
+
+
+# envelope settling
+
+def test_settle_known():
+    # envelope 1 - exp(-t/tau) enters 1 dB (0.891) at tau ln(1/0.109)
+    time = uneven_time(40e-6, 20000)
+    tau = 2e-6
+    value = 0.6 + 0.005 * (1 - np.exp(-time / tau)) * np.sin(2 * math.pi * 1e6 * time)
+    seconds = settle.settle_time(time, value, 1e6, 0.0)
+    assert seconds == pytest.approx(tau * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.1e-6)
+
+
+def test_settle_overshoot_counts():
+    time = uneven_time(40e-6, 20000)
+    envelope = np.where(time < 8e-6, 2.0, 1.0)
+    value = 0.005 * envelope * np.sin(2 * math.pi * 1e6 * time)
+    assert settle.settle_time(time, value, 1e6, 0.0) == pytest.approx(8e-6, abs=1.1e-6)
+
+
+def test_settle_still_moving_fails():
+    time = uneven_time(20e-6, 20000)
+    value = 0.005 * time / 20e-6 * np.sin(2 * math.pi * 1e6 * time)
+    with pytest.raises(MeasurementError):
+        settle.settle_time(time, value, 1e6, 0.0)
+
+
+# phase margin
+
+def loop(frequency, dc_gain, poles):
+    s = 2j * math.pi * frequency
+    gain = dc_gain * np.ones_like(s)
+    for pole in poles:
+        gain = gain / (1 + s / (2 * math.pi * pole))
+    return gain
+
+
+def test_phase_margin_single_pole():
+    frequency = np.logspace(3, 9, 600)
+    margin, unity = phase_margin.phase_margin(frequency, loop(frequency, 1000, [1e3]))
+    assert margin == pytest.approx(90.06, abs=0.3)
+    assert unity == pytest.approx(1e6, rel=0.01)
+
+
+def test_phase_margin_two_poles():
+    # with poles at 1 kHz and p, the crossing x = f/p solves x^2 (1 + x^2) = (1 MHz / p)^2
+    frequency = np.logspace(3, 9, 2000)
+    pole = 0.786e6
+    x = math.sqrt((math.sqrt(1 + 4 * (1e6 / pole) ** 2) - 1) / 2)
+    margin, unity = phase_margin.phase_margin(frequency, loop(frequency, 1000, [1e3, pole]))
+    assert unity == pytest.approx(x * pole, rel=0.01)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(x * pole / 1e3) + math.atan(x)), abs=0.3)
+
+
+def test_phase_margin_return_ratio_sign(tmp_path):
+    frequency = np.logspace(3, 9, 600)
+    gain = loop(frequency, 1000, [1e3, 20e6])
+    plain = write(tmp_path / "plain.txt", frequency, gain.real, gain.imag)
+    negated = write(tmp_path / "negated.txt", frequency, -gain.real, -gain.imag)
+    assert phase_margin.from_file(plain)[0] == pytest.approx(phase_margin.from_file(negated, negate=True)[0])
+    assert phase_margin.from_file(negated)[0] != pytest.approx(phase_margin.from_file(plain)[0], abs=10)
+
+
+def test_phase_margin_worst_of_two_files_either_order(tmp_path):
+    frequency = np.logspace(3, 9, 600)
+    good, poor = loop(frequency, 1000, [1e3, 100e6]), loop(frequency, 1000, [1e3, 1e6])
+    files = [write(tmp_path / "good.txt", frequency, good.real, good.imag), write(tmp_path / "poor.txt", frequency, poor.real, poor.imag)]
+    worst = phase_margin.from_file(files[1])[0]
+    for order in (files, files[::-1]):
+        done = subprocess.run([sys.executable, "-m", "meas.phase_margin", *map(str, order), "--name", "fi_pm_deg"],
+                              cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0
+        assert float(done.stdout.split("fi_pm_deg = ")[1].split()[0]) == pytest.approx(worst, abs=1e-3)
+
+
+def test_phase_margin_worst_crossing_either_order():
+    frequency = np.logspace(3, 9, 3000)
+    # a notch-like bump makes two crossings; the worse must be reported whichever comes first
+    base = loop(frequency, 1000, [1e3, 30e6])
+    bump = 1 + 0.9 * np.exp(-((np.log10(frequency) - 5.6) / 0.15) ** 2)
+    gain = base * bump
+    margin, _ = phase_margin.phase_margin(frequency, gain)
+    values = []
+    magnitude = np.abs(gain)
+    for k in np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1)):
+        values.append(180 + np.degrees(np.unwrap(np.angle(gain)))[k])
+    assert margin == pytest.approx(min(values), abs=0.5)
+
+
+def test_phase_margin_no_crossing_fails():
+    frequency = np.logspace(3, 9, 600)
+    with pytest.raises(MeasurementError):
+        phase_margin.phase_margin(frequency, loop(frequency, 0.5, [1e3]))
+
+
+def test_phase_margin_bad_file_fails():
+    with pytest.raises(MeasurementError):
+        phase_margin.from_file(CASES / "one_column_loop.txt")
+
+
+# THD
+
+def test_thd_known():
+    time = uneven_time(20e-6, 40000)
+    value = 0.6 + 0.1 * np.sin(2 * math.pi * 1e6 * time) + 0.002 * np.sin(2 * math.pi * 3e6 * time + 0.3)
+    assert thd.thd(time, value, 1e6) == pytest.approx(2.0, rel=0.02)
+
+
+def test_thd_two_harmonics():
+    time = uneven_time(20e-6, 40000)
+    value = 0.1 * np.sin(2 * math.pi * 1e6 * time) + 0.003 * np.sin(4e6 * math.pi * time) + 0.004 * np.sin(6e6 * math.pi * time)
+    assert thd.thd(time, value, 1e6) == pytest.approx(5.0, rel=0.02)
+
+
+def test_thd_pure_tone_is_small():
+    time = uneven_time(20e-6, 40000)
+    assert thd.thd(time, np.sin(2 * math.pi * 1e6 * time), 1e6) < 0.05
+
+
+def test_thd_short_record_fails():
+    time = uneven_time(2e-6, 4000)
+    with pytest.raises(MeasurementError):
+        thd.thd(time, np.sin(2 * math.pi * 1e6 * time), 1e6)
+
+
+def test_load_rejects_garbled():
+    with pytest.raises(MeasurementError):
+        load(CASES / "garbled_ring.txt")
+
+
+# calibration and wake records
+
+def test_cal_figures_known(tmp_path):
+    time = uneven_time(380e-6, 60000)
+    bp = 0.003 + np.where(time < 40e-6, ring(time, 1.9, amplitude=0.03, offset=0, delay=5e-6), 0)
+    bp += np.where((time > 274e-6) & (time < 340e-6), ring(time, 2.1, amplitude=0.008, offset=0, delay=274e-6), 0)
+    bp += np.where(time > 340e-6, ring(time, 2.1, amplitude=-0.03, offset=0, delay=340e-6), 0)
+    done = np.where(time > 274e-6, 1.2, 0.0)
+    path = write(tmp_path / "cal.txt", time, bp, done)
+    found = __import__("meas.cal", fromlist=["figures"]).figures(path, 5e-6, 40e-6, 340e-6)
+    assert found["q_before"] == pytest.approx(1.9, rel=0.02)
+    assert found["q_after"] == pytest.approx(2.1, rel=0.02)
+    assert found["f0_khz"] == pytest.approx(1000, rel=0.01)
+    sigma = 2 * math.pi * 1e6 / 4.2
+    assert 0.5 * math.log(8) / sigma < found["quiet_us"] * 1e-6 < math.log(8) / sigma + 1e-7
+
+
+def test_cal_without_done_fails(tmp_path):
+    time = uneven_time(380e-6, 60000)
+    bp = ring(time, 2.0, amplitude=0.03, offset=0, delay=5e-6)
+    path = write(tmp_path / "cal.txt", time, bp, np.zeros_like(time))
+    done = subprocess.run([sys.executable, "-m", "meas.cal", str(path), "--before-step", "5e-6", "--reset-release", "40e-6",
+                           "--after-step", "340e-6"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "q_after" not in done.stdout
+
+
+def test_wake_figures_known(tmp_path):
+    time = uneven_time(550e-6, 120000)
+    envelope = np.where(time < 350e-6, 0.0, 1 - np.exp(-(time - 350e-6) / 1.5e-6))
+    bp = np.where(time < 400e-6, 0.01 * envelope * np.sin(2 * math.pi * 1e6 * time), 0)
+    bp += np.where((time > 430e-6) & (time < 480e-6), ring(time, 1.8, f0=0.5e6, amplitude=0.03, offset=0, delay=430e-6), 0)
+    bp += np.where(time > 510e-6, ring(time, 2.2, f0=2e6, amplitude=0.03, offset=0, delay=510e-6), 0)
+    path = write(tmp_path / "wake.txt", time, bp)
+    found = __import__("meas.wake", fromlist=["figures"]).figures(path, 350e-6, 400e-6, 430e-6, 480e-6, 510e-6)
+    assert found["q_half_it"] == pytest.approx(1.8, rel=0.02)
+    assert found["q_double_it"] == pytest.approx(2.2, rel=0.02)
+    assert found["f0_half_khz"] == pytest.approx(500, rel=0.01)
+    assert found["f0_double_khz"] == pytest.approx(2000, rel=0.01)
+    assert found["gain_settle_us"] == pytest.approx(1.5 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.1)
+
+
+# growth decision of the trim search
+
+def test_grows_known_both_ways():
+    from meas.trim import grows
+    time = uneven_time(40e-6, 20000)
+    kicked = time - 5e-6
+    growing = np.where(kicked > 0, 0.008 * np.exp(kicked * 2e4) * np.sin(2 * math.pi * 1e6 * kicked), 0)
+    decaying = np.where(kicked > 0, 0.008 * np.exp(-kicked * 2e4) * np.sin(2 * math.pi * 1e6 * kicked), 0)
+    assert grows(time, 0.6 + growing, 5e-6)
+    assert not grows(time, 0.6 + decaying, 5e-6)
+
+
+def test_trim_outside_signoff_fails():
+    done = subprocess.run([sys.executable, "-m", "meas.trim", "thd"], cwd=ROOT, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert "thd_pct" not in done.stdout
+
+
+def test_load_keeps_the_later_of_repeated_times(tmp_path):
+    time = np.repeat(np.linspace(0, 1e-6, 10), 2)
+    value = np.arange(20.0)
+    data = load(write(tmp_path / "repeated.txt", time, value))
+    assert list(data[0]) == list(np.linspace(0, 1e-6, 10))
+    assert list(data[1]) == list(value[1::2])
