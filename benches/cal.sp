@@ -70,11 +70,12 @@ let code = 32*(bit5 gt level) + 16*(bit4 gt level) + 8*(bit3 gt level) + 4*(bit2
 let cal_err = err_level gt level
 print code cal_err
 
-* both supplies, over a quiet stretch after calibration
+* both supplies over a quiet stretch after calibration; vddd feeds only the logic's pin
+* buffers here, so the locked figure i_active_ua waits for the routed logic in cell transistors
 meas tran analog_current avg i(vdd) from = 300u to = 338u
 meas tran logic_current avg i(vddd) from = 300u to = 338u
-let i_active_ua = -analog_current * 1e6
-let i_logic_ua = -logic_current * 1e6
-print i_active_ua i_logic_ua
+let i_analog_ua = -analog_current * 1e6
+let i_logic_pins_ua = -logic_current * 1e6
+print i_analog_ua i_logic_pins_ua
 .endc
 .end

@@ -56,10 +56,12 @@ let bp = v(bp_p) - v(bp_n)
 set wr_singlescale
 wrdata wake.txt bp
 
-* both supplies asleep, with the bench clock running
+* both supplies asleep, with the bench clock running; vddd feeds only the logic's pin
+* buffers here, so the locked figure i_pd_na waits for the routed logic in cell transistors
 meas tran analog_sleep avg i(vdd) from = 300u to = 345u
 meas tran logic_sleep avg i(vddd) from = 300u to = 345u
-let i_pd_na = -(analog_sleep + logic_sleep) * 1e9
-print i_pd_na
+let i_pd_analog_na = -analog_sleep * 1e9
+let i_pd_logic_pins_na = -logic_sleep * 1e9
+print i_pd_analog_na i_pd_logic_pins_na
 .endc
 .end

@@ -15,7 +15,7 @@ DEVICES = [
     ('n', 'N4C', 'pg tail sb vss', ('10u', '1u'), 'cascode gated by tail, w/l 10 puts its source near the diode voltage'),
     ('p', 'P1', 'pg pgate vdd vdd', ('1u', '2u'), 'small area for the mirror pole, l 2 um for output resistance'),
     ('p', 'P2', 'out pgate vdd vdd', ('1u', '2u'), 'small area for the mirror pole, l 2 um for output resistance'),
-    ('p', 'PSW', 'pgate pd pg vdd', ('0.5u', '0.13u'), 'closes the diode of P1, opened in power-down so that P1 cannot feed the nmos leakage'),
+    ('p', 'PSW', 'pgate pd pg vdd', ('0.3u', '0.13u'), 'closes the diode of P1, opened in power-down so that P1 cannot feed the nmos leakage'),
     ('p', 'PEN', 'pgate en vdd vdd', ('0.3u', '1u'), 'holds the mirror off in power-down, where the nmos side leaks 70 nA at ff_hot'),
 ]
 
