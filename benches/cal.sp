@@ -11,6 +11,7 @@ sutqtrim power-on calibration, whole circuit with the search logic
 
 .param vddd=1.2
 .param step=40m
+.param tone=0
 
 * supplies ramp up in 1 us from zero, since the run starts from power-on without an operating point
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -23,9 +24,11 @@ biref ref_supply iref_src i = 1u*(temper + 273.15)/300.15
 rsource iref_src 0 100meg
 vref_meter iref_src iref 0
 
-* input: vdd/2 through 10 kOhm, a 40 mV step in reset and back after the search
+* input: vdd/2 through 10 kOhm, a 40 mV step in reset and back after the search;
+* tone adds a sine at 1 MHz for the mute check (signoff sim ... cal --at tone=3e-3)
 vsig sig 0 pwl(0 0 1u {vdd/2} 5u {vdd/2} 5.01u {vdd/2 + step} 340u {vdd/2 + step} 340.01u {vdd/2})
-rsig sig vin 10k
+vtone sig_tone sig sin(0 {tone} 1meg)
+rsig sig_tone vin 10k
 
 * logic pins: 250 kHz clock, reset released at 40 us
 vclk clk 0 pulse(0 {vddd} 2u 10n 10n 1.99u 4u)

@@ -58,11 +58,11 @@ needs no search. A rising cal_req while pd_req is low starts a new search.
      - 24
      - reset code, alpha = 1.48 before trim
    * - N_B
-     - 28
-     - back-off in codes (delta alpha 0.56)
+     - 29
+     - back-off in codes (delta alpha 0.58)
    * - accepted edges
-     - 28 to 58
-     - outside, cal_err is set; below 28 the code saturates at 0, and above 58 the trimmed
+     - 29 to 59
+     - outside, cal_err is set; below 29 the code saturates at 0, and above 59 the trimmed
        I_alpha / I_T would pass 1.6, where a saturated oscillation no longer decays
    * - DAC
      - I_alpha = I_T (1.00 + 0.02 code)
@@ -129,11 +129,126 @@ Pins
 Results
 -------
 
-RESULTS_TABLE
+Figures come from the schematic netlists in the signoff run of this revision (``signoff run
+signoff/sutqtrim.toml``), at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V,
+85 C). The whole-circuit figures are in README.md. No layout exists yet, so no figure is from an
+extracted netlist.
 
-PLOTS
+.. list-table:: Whole circuit
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Q before trim (code 24)
+     - 2.54
+     - 2.53
+     - 2.55
+   * - Q after trim
+     - 1.86
+     - 1.84
+     - 1.93
+   * - trimmed code
+     - 15
+     - 16
+     - 16
+   * - f0 after trim (kHz)
+     - 1049
+     - 920
+     - 1150
+   * - Q at 0.5x and 2x I_T, retained code
+     - 1.72, 2.09
+     - 1.73, 2.03
+     - 1.65, 2.26
+   * - gain within 1 dB after wake (us)
+     - 4
+     - 4
+     - 5
+   * - bp within 1 mV after the search (us)
+     - 1.9
+     - 2.1
+     - 1.7
+   * - analog supply current, active (uA)
+     - 9.72
+     - 7.84
+     - 12.24
+   * - analog supply current, asleep (nA)
+     - 5.8
+     - 0.7
+     - 125
+   * - THD, 20 mV peak at 1 MHz (%)
+     - 0.26
+     - 0.20
+     - 0.31
+   * - output noise, 0.2 to 5 MHz, .noise estimate (uV rms)
+     - 1610
+     - 1380
+     - 1867
+
+Over the ten mismatch samples at tt the trimmed Q lies between 1.79 and 1.94 (codes 10 to 18).
+The active current is the row's figure at tt only. The noise is far above the 300 uV rms
+stretch row, because the well-input cells have a linear range of 430 mV and the node
+capacitance is only 370 fF.
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Value over the corners
+   * - wlr_ota linear range V_L at 1 uA
+     - ota
+     - 390 to 495 mV (tt 432 mV)
+   * - edge of oscillation, alpha
+     - sos_ring
+     - 1.87 at 1x I_T, 1.82 at 2x I_T (tt)
+   * - follower-integrator phase margin
+     - loops
+     - 84.4 to 84.8 deg
+   * - detector loop phase margin
+     - loops
+     - 61.2 to 62.8 deg
+   * - detector: largest ring that never trips
+     - detector
+     - 20 mV peak at v2
+   * - detector release after the ring stops
+     - detector
+     - 0.9 to 1.9 us
+   * - alpha_dac gate-line settling, code 0 to 63
+     - dac
+     - 0.81 to 0.82 us
+   * - alpha_dac smallest step less one LSB
+     - dac
+     - -0.027 LSB
+   * - bias restart after pd falls
+     - biasing
+     - 0.82 to 1.00 us
+
+.. figure:: cal_tt.png
+
+   Power-on calibration at tt: bp and the code driven by qtrim_ctrl (whole circuit, schematic).
+   The ring in reset is Q before trim, the bursts are trial codes above the edge, and the last
+   ring is Q after trim. Made by doc/plots.py from the cal run at tt of the signoff run above.
+
+.. figure:: q_corners.png
+
+   Trimmed Q at 1x, 0.5x and 2x I_T at each corner, and the ten mismatch samples at tt (whole
+   circuit, schematic). Made by doc/plots.py from the same signoff run.
 
 Limitations
 -----------
 
-OPEN_ITEMS
+The items below stand in signoff/pending, which CI prints.
+
+- The supply rows do not count the logic itself yet. The logic runs in Verilator, and only its
+  pin buffers are kit transistors, so i_active and i_powerdown wait for the routed logic netlist
+  simulated in the kit's cell transistors. Asleep at ff_hot the analog blocks draw 125 nA and the
+  pin buffers 189 nA, so the 300 nA row is likely to miss once the logic is counted.
+- The margin of Q at 0.5x I_T at ff_hot is 0.003. The mirror lag of wlr_ota grows with current
+  and moves the edge from 1.87 at 1x to 1.82 at 2x I_T.
+- The noise stretch row is missed by a factor of five.
+- The layout of sos, the real-number model, the self-checking logic bench, the OpenROAD flow of
+  qtrim_ctrl and the faults that depend on them are not built yet.
+- The runs at the crossings of the ranges (ss at 85 C, ff at -20 C and 1.08 V) have not been
+  made.

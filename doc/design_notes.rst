@@ -104,9 +104,13 @@ Pedestal and back-off
    The oscillation edge of the section sits at alpha = 1.87 (failure above), not 2. With the
    planned pedestal of 1.24 the edge fell at code 32, so a low edge from mismatch would saturate
    the back-off at code 0, and with N_B = 26 the damping of 0.91 per unit of alpha left Q at 2.42
-   at 2x I_T and ff_hot. The pedestal is 1.00 (edge near code 43), N_B is 28, C_NOM is 24 (alpha
-   1.48 before trim), and edges from 28 to 58 are accepted, which keeps the trimmed
-   I_alpha/I_T at 1.6 or less.
+   at 2x I_T and ff_hot. The pedestal is 1.00 (edge near code 43) and C_NOM is 24 (alpha 1.48
+   before trim). With N_B = 28 the whole circuit gave Q = 1.92 at tt, but 2.357 at 2x I_T and
+   ff_hot against 2.35, since the mirror lag of wlr_ota grows with current and moves the edge
+   from 1.87 to 1.82. N_B = 29 keeps both ends inside (1.65 to 2.35 is just wide enough for the
+   spread of 1.38 between 0.5x and 2x I_T), and edges from 29 to 59 are accepted, which keeps
+   the trimmed I_alpha/I_T at 1.6 or less. The margin at 0.5x and 2x I_T is thin, and the fix
+   belongs in the mirrors of wlr_ota.
 
 Whole circuit
 -------------
@@ -121,7 +125,7 @@ Supply current over the limit
    The first whole-circuit run drew 12.9 uA at tt. It counted the bench's reference current and
    the next-stage load, which are now fed from their own bench supplies, and the detector ran
    outside the search. The hair cell and the comparator are now powered down whenever mute is
-   low, since they have no use outside a search, which leaves 9.8 uA at tt.
+   low, since they have no use outside a search, which leaves 9.7 uA at tt for the analog blocks.
 
 Logic reset in co-simulation
    Verilator sees no falling edge on a por_n that is low from time zero, so the asynchronous

@@ -24,7 +24,7 @@ state of the test or run that covers the finding in this revision of the project
      - The trial code is applied one cycle before the kick, the kick returns low only in the
        quench, and the DAC reference is 1 uA so the line settles within 2 us at ss_cold.
      - dac bench (dac_settle_us at ss_cold); cal bench (q_after, cal_time_us)
-     - run
+     - met on the schematic (0.82 us at ss_cold)
    * - R2
      - The rectifying follower of the hair cell has its pole near f0 at the 25 mV threshold. With
        the loop gain needed to cross the rectifiers' dead zone the loop has 12 degrees of phase
@@ -33,7 +33,7 @@ state of the test or run that covers the finding in this revision of the project
      - A gain stage of about 8 ahead of the rectifiers, so they work at about 200 mV. The loop is
        measured at the rectifier current of a threshold-level signal.
      - loops bench (det_pm_deg); detector bench at 1 MHz
-     - run
+     - met on the schematic (61 deg)
    * - R3
      - The one-sided decision offset centred the trimmed alpha at 1.505. With the lower gm/I of
        an FB cell carrying 1.5 to 2 times the FI current and the drift at 0.5x and 2x I_T, alpha
@@ -42,7 +42,7 @@ state of the test or run that covers the finding in this revision of the project
      - N_B = 26. FB is two wlr_ota cells with tails tied, so each runs at the FI current density
        at the edge. Inversion coefficient 0.05 or less at 2x I_T.
      - wake bench (q_half_it, q_double_it); cal bench (q_after)
-     - run
+     - met on the schematic with N_B = 29; 1.653 at 0.5x I_T and ff_hot is a thin margin
    * - R4
      - The alpha-gain mismatch line ignored V_L mismatch. Meeting it worst-case needs 76 um2
        input devices whose gate capacitance halves f0.
@@ -50,14 +50,14 @@ state of the test or run that covers the finding in this revision of the project
      - Random terms add by RSS (alpha-gain sigma 2.5%), gate and load capacitance count in C,
        and v1 and v2 carry equal capacitance within 1%.
      - cal bench over the 10-sample mismatch set (q_cal_mismatch); model yield
-     - run on the cal bench; the model is not built
+     - q_cal_mismatch met on the schematic (1.79 to 1.94); the model is not built
    * - R5
      - bp is DC-coupled and carries FI2's offset. "bp below 1 mV" is then never true, and a
        2 mV baseline turns the decrement of a Q = 2 ring into Q of about 8.
      - serious
      - Q and the quiet time are measured about bp's settled mean, with a 40 mV step.
      - tests/test_meas.py (ring-down and quiet time with a DC offset); cal bench
-     - run
+     - tests pass; quiet_us 1.7 to 2.1 us
    * - R6
      - The kit's Liberty gives 1 to 3 nA a flop at ff and 85 C, so 30 flops and 100 gates keep
        150 to 250 nA in power-down against a 100 nA share.
@@ -65,7 +65,8 @@ state of the test or run that covers the finding in this revision of the project
      - The share is split analog 100 nA and logic 150 nA, with the logic share simulated from
        the routed netlist in the kit's cell transistors at ff_hot.
      - wake bench (i_pd_na)
-     - analog share run; the routed logic netlist is not built
+     - analog share 125 nA at ff_hot after the power-down path of wlr_ota; the routed logic
+       netlist is not built, so the row is open; qtrim_ctrl has 29 flops against the 24 planned
    * - R7
      - A clock running in power-down costs about 8 nA a flop at 250 kHz.
      - serious
@@ -92,7 +93,7 @@ state of the test or run that covers the finding in this revision of the project
      - minor
      - Outside a search pd = pd_req combinationally; wake time counts from pd_req falling.
      - wake bench (gain_settle_us); logic bench
-     - run on the wake bench
+     - gain_settle_us 4 to 5 us on the wake bench
    * - R11
      - A saturated oscillation grows when I_alpha/I_T > 1.618, and an edge at code 50 or above
        left a trimmed ratio over 1.62.
@@ -100,17 +101,20 @@ state of the test or run that covers the finding in this revision of the project
      - Pedestal 1.24, accepted edges 26 to 44 so the trimmed ratio stays at 1.6 or less, cal_err
        outside; the wake bench wakes from drifted nodes.
      - wake bench; logic bench (cal_err)
-     - run on the wake bench; logic bench not built
+     - pedestal 1.00 and accepted edges 29 to 59 in this revision, since the edge sits at
+       alpha = 1.87 (design notes, pedestal and back-off); the wake bench wakes from drifted nodes; logic
+       bench not built
    * - R12
      - A 3 mV tone at f0 during the power-on calibration trips trial 40 and the code comes out
        14 (Q 1.67).
      - minor
      - A kit MOS mute at FI1's input, open while the search runs.
      - calibration with a 3 mV tone at f0, outside CI
-     - not run yet
+       (``signoff sim signoff/sutqtrim.toml cal --corner tt --samples 0 --at tone=3e-3``)
+     - run once at tt: code 15 as without the tone, cal_err low
    * - R13
      - The noise estimate counted one OTA; three give about 330 uV rms for C = 1 pF.
      - minor
      - The expected figure is recorded; the stretch row may stay unmet.
      - noise bench (vn_uv, stretch)
-     - run
+     - missed, 1380 to 1867 uV rms (the linear range is 430 mV, not 160 mV)

@@ -49,7 +49,7 @@ def corners(run, target):
     axes.set_ylim(1.4, 2.6)
     axes.set_ylabel("Q after trim")
     axes.set_title("trimmed Q, whole circuit (schematic)")
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="upper left")
     axes.grid(alpha=0.3, axis="y")
     figure.tight_layout()
     figure.savefig(target)

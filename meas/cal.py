@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .quiet import quiet_time
 from .ringdown import ringdown
-from .waveform import MeasurementError, first_rise, load, window
+from .waveform import MeasurementError, first_rise, load, report, window
 
 
 def figures(path, before_step, reset_release, after_step, stop=None):
@@ -32,14 +32,7 @@ def main(argv=None):
     parser.add_argument("--after-step", type=float, required=True, help="step applied after calibration (s)")
     args = parser.parse_args(argv)
     path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "cal.txt"
-    try:
-        found = figures(path, args.before_step, args.reset_release, args.after_step)
-    except MeasurementError as error:
-        print(f"cal: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("cal", lambda: figures(path, args.before_step, args.reset_release, args.after_step))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .waveform import MeasurementError, load
+from .waveform import MeasurementError, load, report
 
 
 def phase_margin(frequency, loop_gain):
@@ -43,15 +43,12 @@ def main(argv=None):
     parser.add_argument("--negate", action="store_true", help="the files hold the return ratio -T")
     parser.add_argument("--name", default="pm_deg")
     args = parser.parse_args(argv)
-    try:
-        results = [from_file(path, args.negate) for path in args.files]
-    except MeasurementError as error:
-        print(f"phase_margin: {error}", file=sys.stderr)
-        return 1
-    margin, frequency = min(results)
-    print(f"{args.name} = {margin:.6g}")
-    print(f"{args.name.removesuffix('_deg')}_ugf_mhz = {frequency / 1e6:.6g}")
-    return 0
+
+    def figures():
+        margin, frequency = min(from_file(path, args.negate) for path in args.files)
+        return {args.name: margin, f"{args.name.removesuffix('_deg')}_ugf_mhz": frequency / 1e6}
+
+    return report("phase_margin", figures)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .waveform import MeasurementError, load, settled_mean, window
+from .waveform import MeasurementError, load, report, settled_mean, window
 
 
 def quiet_time(time, value, start, band=1e-3, mean=None, hold=5e-6):
@@ -34,14 +34,7 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=1e-3, help="half width of the band (V)")
     parser.add_argument("--name", default="quiet_us")
     args = parser.parse_args(argv)
-    try:
-        time, value = load(args.file)
-        seconds = quiet_time(time, value, args.start, args.band)
-    except MeasurementError as error:
-        print(f"quiet: {error}", file=sys.stderr)
-        return 1
-    print(f"{args.name} = {seconds * 1e6:.6g}")
-    return 0
+    return report("quiet", lambda: {args.name: quiet_time(*load(args.file), args.start, args.band) * 1e6})
 
 
 if __name__ == "__main__":

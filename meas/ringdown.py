@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .waveform import MeasurementError, load, settled_mean, window
+from .waveform import MeasurementError, load, report, settled_mean, window
 
 
 def half_cycle_peaks(time, deviation):
@@ -58,15 +58,12 @@ def main(argv=None):
     parser.add_argument("--floor", type=float, default=1e-3, help="smallest peak used (V)")
     parser.add_argument("--name", default="q", help="figure name for Q; f0 prints as NAME_f0_khz unless NAME is q")
     args = parser.parse_args(argv)
-    try:
-        time, value = load(args.file)
-        q, f0 = ringdown(time, value, args.start, args.floor)
-    except MeasurementError as error:
-        print(f"ringdown: {error}", file=sys.stderr)
-        return 1
-    print(f"{args.name} = {q:.6g}")
-    print(f"{'f0' if args.name == 'q' else args.name + '_f0'}_khz = {f0 / 1e3:.6g}")
-    return 0
+
+    def figures():
+        q, f0 = ringdown(*load(args.file), args.start, args.floor)
+        return {args.name: q, f"{'f0' if args.name == 'q' else args.name + '_f0'}_khz": f0 / 1e3}
+
+    return report("ringdown", figures)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Settling of a tone's envelope to within a band in dB of its final amplitude."""
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
-from .waveform import MeasurementError, load, window
+from .waveform import MeasurementError, load, report, window
 
 
 def envelope(time, value, frequency, start):
@@ -47,16 +46,7 @@ def main(argv=None):
     parser.add_argument("--band-db", type=float, default=1.0)
     parser.add_argument("--name", default="gain_settle_us")
     args = parser.parse_args(argv)
-    try:
-        time, value = load(args.file)
-        seconds = settle_time(time, value, args.frequency, args.start, args.band_db)
-    except MeasurementError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-    if not math.isfinite(seconds):
-        return 1
-    print(f"{args.name} = {seconds * 1e6:.6g}")
-    return 0
+    return report("settle", lambda: {args.name: settle_time(*load(args.file), args.frequency, args.start, args.band_db) * 1e6})
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .waveform import MeasurementError, load, window
+from .waveform import MeasurementError, load, report, window
 
 
 def thd(time, value, frequency, start=None, periods=None, harmonics=9):
@@ -32,14 +32,7 @@ def main(argv=None):
     parser.add_argument("--periods", type=int)
     parser.add_argument("--name", default="thd_pct")
     args = parser.parse_args(argv)
-    try:
-        time, value = load(args.file)
-        percent = thd(time, value, args.frequency, args.start, args.periods)
-    except MeasurementError as error:
-        print(f"thd: {error}", file=sys.stderr)
-        return 1
-    print(f"{args.name} = {percent:.6g}")
-    return 0
+    return report("thd", lambda: {args.name: thd(*load(args.file), args.frequency, args.start, args.periods)})
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .ringdown import ringdown
 from .settle import settle_time
-from .waveform import MeasurementError, load, window
+from .waveform import load, report, window
 
 
 def figures(path, wake, tone_stop, half_step, half_stop, double_step, frequency=1e6):
@@ -30,14 +30,7 @@ def main(argv=None):
     parser.add_argument("--double-step", type=float, required=True)
     args = parser.parse_args(argv)
     path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake.txt"
-    try:
-        found = figures(path, args.wake, args.tone_stop, args.half_step, args.half_stop, args.double_step)
-    except MeasurementError as error:
-        print(f"wake: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("wake", lambda: figures(path, args.wake, args.tone_stop, args.half_step, args.half_stop, args.double_step))
 
 
 if __name__ == "__main__":

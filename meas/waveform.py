@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -62,3 +63,18 @@ def settled_mean(time, value, share=0.2):
     begin = time[-1] - share * (time[-1] - time[0])
     t, v = window(time, value, begin)
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def report(program, compute):
+    """Print each figure that compute() returns as 'name = value', or why there is none, and give the exit code."""
+    try:
+        found = compute()
+    except MeasurementError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        if not math.isfinite(value):
+            print(f"{program}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0

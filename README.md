@@ -18,7 +18,28 @@ The transfer function is bp/vin = tau s / (tau^2 s^2 + (2 - alpha) tau s + 1) wi
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists (no layout exists yet), in the signoff run of this revision (`signoff run signoff/sutqtrim.toml`, as CI runs it). Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C). Worst is the value nearest its limit.
+
+| Row | Limit | Worst | At | Range over the runs | Status |
+|---|---|---|---|---|---|
+| q_cal_tt, calibrated Q | 1.7 to 2.3 | 1.857 | tt | | met |
+| q_cal, calibrated Q at every corner | 1.7 to 2.3 | 1.842 | ss_cold | 1.842 to 1.929 | met |
+| q_cal_mismatch, ten fixed-seed samples | 1.7 to 2.3 | 1.794 | tt, sample 6 | 1.794 to 1.936 | met |
+| q_half_it, Q at 0.5x I_T from the retained code | 1.65 to 2.35 | 1.653 | ff_hot | 1.653 to 1.733 | met, thin margin |
+| q_double_it, Q at 2x I_T from the retained code | 1.65 to 2.35 | 2.262 | ff_hot | 2.029 to 2.262 | met |
+| cal_time, reset release to cal_done | 300 us | 234 us | every corner | | met |
+| wake_settle, gain within 1 dB after pd_req falls | 10 us | 5 us | ff_hot | 4 to 5 us | met |
+| quiet_after_search, bp within 1 mV of its mean | 50 us | 2.1 us | ss_cold | 1.7 to 2.1 us | met |
+| i_active, supply current after calibration | 10 uA | 9.72 uA analog | tt | | open: logic share not counted |
+| i_powerdown, supply current asleep | 300 nA | 125 nA analog, 189 nA logic pin buffers | ff_hot | | open: logic share not counted |
+| fi_stability, follower-integrator phase margin | 60 deg | 84.4 deg | ff_hot | 84.4 to 84.8 deg | met |
+| detector_stability, hair-cell loop phase margin | 45 deg | 61.2 deg | tt | 61.2 to 62.8 deg | met |
+| thd, 20 mV peak at 1 MHz (stretch) | 2% | 0.31% | ff_hot | 0.20 to 0.31% | met |
+| noise, 0.2 to 5 MHz, estimated from .noise (stretch) | 300 uV rms | 1867 uV rms | ff_hot | 1381 to 1867 uV rms | missed |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | | met |
+| model_agreement, logic_bench, flow rows | | | | | not built |
+
+The trimmed code is 15 at tt (edge 44), and Q before trim (code 24) is 2.54. Calibration takes 59 clock cycles at every corner. The datasheet (doc/datasheet.rst) has the block figures and the plots.
 
 ## Blocks
 
@@ -34,7 +55,7 @@ RESULTS_TABLE
 | qtrim_ctrl | rtl/qtrim_ctrl.sv | search, back-off, code register, clock gate |
 | qtrim_cosim | rtl/qtrim_cosim.sv | one input and one output vector for d_cosim |
 
-The leaf schematics are generated from the device tables in xschem/gen/, which carry the reason for each size. The datasheet is doc/datasheet.rst.
+The leaf schematics are generated from the device tables in xschem/gen/ (`make schematics`), which carry the reason for each size. doc/ holds the datasheet, the verification plan with CI's run time, the design review and the design notes.
 
 ## Use
 
