@@ -73,7 +73,8 @@ state of the test or run that covers the finding in this revision of the project
      - The clock is gated with the kit's clock-gate cell whenever no search runs; i_pd is
        measured with the bench clock running.
      - wake bench (i_pd_na); logic bench
-     - clock gate in rtl/qtrim_ctrl.sv; logic bench not built
+     - the logic bench checks that the gated clock stays still while idle; the routed
+       netlist is not built
    * - R8
      - The stock flow fills with decap cells that leak about 260 nA at 60% utilisation.
      - serious
@@ -87,13 +88,15 @@ state of the test or run that covers the finding in this revision of the project
      - A search runs only with pd low, cal_req counts only while pd_req is low, pd is held low
        during a search, and no trip at code 63 keeps the previous code.
      - logic bench (every sequence, self-checking)
-     - in rtl/qtrim_ctrl.sv; logic bench not built
+     - logic bench (tb/qtrim_ctrl_tb.sv) passes; it checks that cal_req is ignored while
+       pd_req is high, that pd stays low through a search, and the no-trip case
    * - R10
      - pd released through a two-flop synchroniser adds 4 to 12 us to the 10 us wake.
      - minor
      - Outside a search pd = pd_req combinationally; wake time counts from pd_req falling.
      - wake bench (gain_settle_us); logic bench
-     - gain_settle_us 4 to 5 us on the wake bench
+     - gain_settle_us 4 to 5 us on the wake bench; the logic bench checks that pd follows
+       pd_req without a clock edge
    * - R11
      - A saturated oscillation grows when I_alpha/I_T > 1.618, and an edge at code 50 or above
        left a trimmed ratio over 1.62.
@@ -102,8 +105,8 @@ state of the test or run that covers the finding in this revision of the project
        outside; the wake bench wakes from drifted nodes.
      - wake bench; logic bench (cal_err)
      - pedestal 1.00 and accepted edges 29 to 59 in this revision, since the edge sits at
-       alpha = 1.87 (design notes, pedestal and back-off); the wake bench wakes from drifted nodes; logic
-       bench not built
+       alpha = 1.87 (design notes, pedestal and back-off); the wake bench wakes from drifted nodes; the
+       logic bench checks cal_err and the saturation at both ends
    * - R12
      - A 3 mV tone at f0 during the power-on calibration trips trial 40 and the code comes out
        14 (Q 1.67).

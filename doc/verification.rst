@@ -38,8 +38,10 @@ Benches
      - thd_pct, vn_uv
    * - logic
      - command, no corners
-     - Icarus reset test of qtrim_ctrl
-     - reset_unknowns
+     - Icarus reset test of qtrim_ctrl, and its self-checking bench around a behavioural
+       section (a trial above the edge trips 6 us after the kick, trip falls 1.5 us after the
+       oscillation stops); the real-number model is not built yet
+     - reset_unknowns, failures
    * - dac, biasing, detector
      - deck
      - block benches
@@ -61,12 +63,15 @@ downs of known Q with a DC offset, envelopes, loop gains with known margins, ton
 harmonics) and on garbled or missing inputs, which must fail. tests/test_schematics.py checks
 that each committed schematic is its generator's output.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 tests/faults/dac_bit3_seven_units.patch gives bit 3 of alpha_dac seven unit sources in place of
 eight. The dac bench then reads a smallest code step of about -1.0 LSB, and the row
 dac_monotonic (at least -0.5 LSB) fails.
+
+tests/faults/backoff_added.patch adds the back-off to the edge in qtrim_ctrl in place of
+subtracting it. The logic bench then counts 14 failures, and the row logic_bench fails.
 
 Run time
 --------

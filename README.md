@@ -37,7 +37,8 @@ All figures come from the schematic netlists (no layout exists yet), in the sign
 | thd, 20 mV peak at 1 MHz (stretch) | 2% | 0.31% | ff_hot | 0.20 to 0.31% | met |
 | noise, 0.2 to 5 MHz, estimated from .noise (stretch) | 300 uV rms | 1867 uV rms | ff_hot | 1381 to 1867 uV rms | missed |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | | met |
-| model_agreement, logic_bench, flow rows | | | | | not built |
+| logic_bench, failures of the self-checking logic bench | 0 | 0 | | | met, around a behavioural section |
+| model_agreement and the flow rows | | | | | not built |
 
 The trimmed code is 15 at tt (edge 44), and Q before trim (code 24) is 2.54. Calibration takes 59 clock cycles at every corner. The datasheet (doc/datasheet.rst) has the block figures and the plots.
 
