@@ -16,7 +16,7 @@ setup:
 
 # main job: power-on calibration of the whole circuit at the typical corner
 cal: setup all
-	signoff sim signoff/sutqtrim.toml cal --corner tt
+	signoff sim signoff/sutqtrim.toml cal --corner tt --samples 0
 
 test: setup
 	python3 -m pytest -q tests

@@ -76,6 +76,8 @@ subtracting it. The logic bench then counts 14 failures, and the row logic_bench
 Run time
 --------
 
-The whole of CI (.ci/run on a clean clone, 8 cores) took 1816 s of wall time, of which the
-signoff run took 1748 s. The longest single simulation is the wake bench at tt, 1174 s of CPU
-time, and the calibration runs take 400 to 540 s each. CI aims at 30 minutes and has 120.
+Two runs of the whole of CI (.ci/run on a clean clone, 8 cores) took 1816 s and 2024 s of wall
+time, of which the signoff run took 1748 s and 1961 s. In the first, whose processes were
+sampled, the longest single simulation was the wake bench at tt with 1174 s of CPU time, and the
+calibration runs took 400 to 540 s each. CI aims at 30 minutes and has 120, so the wake bench
+is the first to shorten.
