@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CELLS := wlr_ota hair_cell comparator alpha_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics cosim setup cal test signoff logic-reset logic-bench clean
+.PHONY: all netlists schematics cosim setup cal test signoff logic-bench clean
 all: netlists cosim
 
 # tools the project needs beside the machine's EDA set (signoff, ngspice, xschem, verilator)
@@ -49,21 +49,14 @@ build/cosim/qtrim_cosim.so: $(RTL)
 		|| { tail -n 20 vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
 
-# reset test of the search logic in Icarus; prints reset_unknowns
-logic-reset: build/logic/reset.vvp
-	vvp -n $<
-
-# self-checking bench of the search logic around a behavioural section; prints failures
+# self-checking bench of the search logic in Icarus, around a behavioural section;
+# prints reset_unknowns and failures
 logic-bench: build/logic/bench.vvp
 	vvp -n $<
 
 build/logic/bench.vvp: tb/qtrim_ctrl_tb.sv rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
-
-build/logic/reset.vvp: tb/qtrim_reset_tb.sv rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
 
 clean:
 	rm -rf build

@@ -38,7 +38,7 @@ Benches
      - thd_pct, vn_uv
    * - logic
      - command, no corners
-     - Icarus reset test of qtrim_ctrl, and its self-checking bench around a behavioural
+     - tb/qtrim_ctrl_tb.sv in Icarus: unknown outputs from power-up on, and a self-checking bench around a behavioural
        section (a trial above the edge trips 6 us after the kick, trip falls 1.5 us after the
        oscillation stops); the real-number model is not built yet
      - reset_unknowns, failures

@@ -2,6 +2,7 @@
 
 // Self-checking bench of qtrim_ctrl around a behavioural section: a trial code above the edge
 // oscillates, and trip follows a few microseconds after the kick while the analog is powered.
+// It also counts unknown outputs from power-up on (reset_unknowns).
 module qtrim_ctrl_tb;
 
   localparam int N_B = 29;
@@ -33,6 +34,21 @@ module qtrim_ctrl_tb;
     if (!pd && code > edge_code) trip <= #6000 (!pd && kick && code > edge_code);
 
   int failures = 0;
+  int unknowns = 0;
+
+  // reset test: no output may be unknown, from power-up on
+  function automatic bit any_unknown();
+    logic [11:0] outputs;
+    outputs = {code, kick, mute, pd, cal_busy, cal_done, cal_err};
+    return $isunknown(outputs);
+  endfunction
+
+  always @(negedge clk)
+    if (any_unknown()) begin
+      unknowns++;
+      $display("unknown output at %t: code=%b kick=%b mute=%b pd=%b busy=%b done=%b err=%b", $time, code, kick, mute,
+               pd, cal_busy, cal_done, cal_err);
+    end
 
   task automatic check(bit condition, string what);
     if (!condition) begin
@@ -152,6 +168,14 @@ module qtrim_ctrl_tb;
       check(code == trial_edge - N_B && !cal_err, $sformatf("edge %0d", trial_edge));
     end
 
+    // a second reset with the clock stopped between edges, then pd_req in reset
+    @(negedge clk);
+    por_n = 1'b0;
+    #1000 check(!any_unknown() && code == C_NOM, "second reset between clock edges");
+    pd_req = 1'b1;
+    #10 check(pd && !any_unknown(), "pd_req in reset");
+
+    $display("reset_unknowns = %0d", unknowns);
     $display("failures = %0d", failures);
     $finish;
   end
