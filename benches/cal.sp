@@ -18,9 +18,10 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 
 * reference current, PTAT and 1 uA at 27 C, from a source of 100 MOhm output resistance
-* fed from its own supply, so the supply rows count only what the IP draws
+* fed from its own supply, so the supply rows count only what the IP draws; as in the
+* radio it stops only with the controller's pd
 vref_supply ref_supply 0 pwl(0 0 1u {vdd})
-biref ref_supply iref_src i = 1u*(temper + 273.15)/300.15
+biref ref_supply iref_src i = 1u*(temper + 273.15)/300.15 * max(0, min(1, 1 - v(pd)/{vddd}))
 rsource iref_src 0 100meg
 vref_meter iref_src iref 0
 
@@ -48,13 +49,13 @@ vnext next_out 0 {vdd/2}
 
 .options method=gear reltol=1e-4 maxord=2
 .control
-save v(bp_p) v(bp_n) v(cal_done) v(cal_err) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vddd) i(vnext)
+save v(bp_p) v(bp_n) v(cal_done) v(cal_err) v(pd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vddd) i(vnext)
 tran 10n 380u 0 20n uic
 
 let bp = v(bp_p) - v(bp_n)
 let code_now = 32*(v(code5) gt 0.5) + 16*(v(code4) gt 0.5) + 8*(v(code3) gt 0.5) + 4*(v(code2) gt 0.5) + 2*(v(code1) gt 0.5) + (v(code0) gt 0.5)
 set wr_singlescale
-wrdata cal.txt bp v(cal_done) code_now
+wrdata cal.txt bp v(cal_done) code_now v(cal_err)
 
 * logic levels are read at 0.5 V, inside the swing at every corner
 meas tran done_at when v(cal_done) = 0.5 rise = 1

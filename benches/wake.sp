@@ -17,24 +17,26 @@ sutqtrim wake-up from the retained code, at 1x, 0.5x and 2x I_T
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 
-* PTAT reference from its own supply, stopped by the bench in power-down and scaled to 0.5x
-* and 2x for the later wakes
+* PTAT reference from its own supply, scaled to 0.5x and 2x for the later wakes; the bench
+* stops it only with the controller's pd, since a reference stopped with pd_req during a
+* search would store a wrong code
 vref_supply ref_supply 0 pwl(0 0 1u {vdd})
-biref ref_supply iref_src i = 1u*(temper + 273.15)/300.15 * v(iref_scale)
-vscale iref_scale 0 pwl(0 1 260u 1 261u 0 350u 0 351u 1 400u 1 401u 0 420u 0 421u 0.5 480u 0.5 481u 0 500u 0 501u 2)
+biref ref_supply iref_src i = 1u*(temper + 273.15)/300.15 * v(iref_scale) * max(0, min(1, 1 - v(pd)/{vddd}))
+vscale iref_scale 0 pwl(0 1 345u 1 345.1u 0.5 390u 0.5 390.1u 2)
 rsource iref_src 0 100meg
 vref_meter iref_src iref 0
 
 * input: a 5 mV tone at 1 MHz over the first wake, then a 40 mV step after each later wake
-bsig sig 0 v = vdd/2*min(time/1u, 1) + (time > 345u && time < 400u ? tone*sin(2*pi*1e6*(time - 345u)) : 0)
-+ + (time > 430u && time < 500u ? step : 0) + (time > 510u ? step : 0)
+bsig sig 0 v = vdd/2*min(time/1u, 1) + (time > 295u && time < 340u ? tone*sin(2*pi*1e6*(time - 295u)) : 0)
++ + (time > 360u && time < 390u ? step : 0) + (time > 405u ? step : 0)
 rsig sig vin 10k
 
-* logic pins: calibrate from 10 us, sleep 260 to 350 us, then 400 to 420 us and 480 to 500 us
+* logic pins: calibrate from 10 us with pd_req raised in the middle of the search, so the
+* sleep starts where the search ends; wakes at 300, 350 and 395 us
 vclk clk 0 pulse(0 {vddd} 2u 10n 10n 1.99u 4u)
 vpor por_n 0 pwl(0 0 10u 0 10.1u {vddd})
-vpdr pd_req 0 pwl(0 0 260u 0 260.01u {vddd} 350u {vddd} 350.01u 0 400u 0 400.01u {vddd} 420u {vddd} 420.01u 0
-+ 480u 0 480.01u {vddd} 500u {vddd} 500.01u 0)
+vpdr pd_req 0 pwl(0 0 150u 0 150.01u {vddd} 300u {vddd} 300.01u 0 340u 0 340.01u {vddd} 350u {vddd} 350.01u 0
++ 385u 0 385.01u {vddd} 395u {vddd} 395.01u 0)
 vreq cal_req 0 0
 
 xdut vin bp_p bp_n iref code5 code4 code3 code2 code1 code0 kick mute pd trip vdd 0 sutqtrim_afe
@@ -49,19 +51,24 @@ vnext next_out 0 {vdd/2}
 
 .options method=gear reltol=1e-4 maxord=2
 .control
-save v(bp_p) v(bp_n) v(cal_done) i(vdd) i(vddd)
-tran 10n 550u 0 20n uic
+save v(bp_p) v(bp_n) v(cal_done) v(cal_err) v(pd) i(vdd) i(vddd)
+tran 10n 425u 0 20n uic
 
 let bp = v(bp_p) - v(bp_n)
 set wr_singlescale
-wrdata wake.txt bp
+wrdata wake.txt bp v(cal_done) v(cal_err)
 
-* both supplies asleep, with the bench clock running; vddd feeds only the logic's pin
-* buffers here, so the locked figure i_pd_na waits for the routed logic in cell transistors
-meas tran analog_sleep avg i(vdd) from = 300u to = 345u
-meas tran logic_sleep avg i(vddd) from = 300u to = 345u
-let i_pd_analog_na = -analog_sleep * 1e9
-let i_pd_logic_pins_na = -logic_sleep * 1e9
+* the search must hold pd low although pd_req rose in its middle
+meas tran done_at when v(cal_done) = 0.5 rise = 1
+let search_end = done_at - 1u
+meas tran pd_in_search_v max v(pd) from = 150.1u to = $&search_end
+print pd_in_search_v
+
+* both supplies asleep over six whole clock periods, with the bench clock running
+meas tran vdd_sleep avg i(vdd) from = 276u to = 300u
+meas tran vddd_sleep avg i(vddd) from = 276u to = 300u
+let i_pd_analog_na = -vdd_sleep * 1e9
+let i_pd_logic_pins_na = -vddd_sleep * 1e9
 print i_pd_analog_na i_pd_logic_pins_na
 .endc
 .end

@@ -121,3 +121,72 @@ state of the test or run that covers the finding in this revision of the project
      - The expected figure is recorded; the stretch row may stay unmet.
      - noise bench (vn_uv, stretch)
      - missed, 1380 to 1867 uV rms (the linear range is 430 mV, not 160 mV)
+
+Second round: the switched logic domain
+---------------------------------------
+
+The plan's third revision moves the logic onto a switched rail behind an always-on cell, aon,
+because the logic's kit cells leak about 1.06 uA at ff, 1.32 V and 85 C. A second reading of
+that plan, with the built design beside it, gave the findings below. aon, the switched rail and
+the routed logic are not built in this revision, so each row names the test that will cover it,
+and the parts stand in signoff/pending (aon, flow, logic_power).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 20 11
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - At a wake the logic's reset is released while its rail is still at 0 V, so every flop
+       powers up with reset already gone, and a half-done search stores code 27 (Q near 3.3)
+       with done set. Verilator keeps its state through sleep, so the co-simulated benches
+       cannot show it.
+     - serious
+     - aon holds the logic's reset from sleep until the rail is good and isolates the logic's
+       outputs until the logic has released its own reset.
+     - logic bench with every flop unknown at each sleep; wake bench with the pin cells on the
+       switched rail
+     - not built
+   * - P2
+     - The sleep latch has no power-on state, so it can power up set and no search ever runs.
+     - serious
+     - por_n clears the sleep latch, reset dominant.
+     - cal bench from the supply ramp at every corner; logic bench (por_n during sleep)
+     - not built
+   * - P3
+     - A latch transparent while load is high cannot keep the previous code after a failed
+       search, and on a good search its enable races the data.
+     - serious
+     - A retained register written by a one-cycle store strobe a cycle after the final code is
+       stable, the code only on a search without error; a mux feeds the trial code while busy.
+     - logic bench (a failed search after a good one keeps the good code); aon bench (store
+       timing at ss_cold and ff_hot)
+     - not built
+   * - P4
+     - The power-down budget left out the 17 kit pin cells on vddd, 189 nA at ff_hot.
+     - serious
+     - The pin cells sit behind the header, and pd_req and por_n enter aon through
+       long-channel receivers.
+     - wake bench (i_pd_na, both supplies)
+     - not built; the wake bench prints 189 nA of pin cells at ff_hot (revision 2)
+   * - P5
+     - At the top of the accepted range the feedback cells draw 0.64 uA more than at the
+       typical code, and a code loaded on err is worse.
+     - serious
+     - The active row is measured at the code that the calibration finds at tt; the top of the
+       range is stated in the datasheet; no code is loaded on err.
+     - cal bench (i_active_ua); logic bench (err keeps the code)
+     - not built; the RTL keeps the code only when the edge reads 63, and still loads the
+       code of an edge from 60 to 62 with err set
+   * - P6
+     - The wake reset clears the cal_req edge detector, so a cal_req held high through a sleep
+       starts a 236 us muted search at every wake.
+     - minor
+     - cal_req counts only after it has been seen low since reset.
+     - logic bench (cal_req held high through a wake)
+     - not built

@@ -1,4 +1,4 @@
-"""Figures of the calibration bench from its band-pass record (time, bp, cal_done)."""
+"""Figures of the calibration bench from its record (time, bp, cal_done, code, cal_err)."""
 
 import argparse
 import os
@@ -7,19 +7,24 @@ from pathlib import Path
 
 from .quiet import quiet_time
 from .ringdown import ringdown
-from .waveform import MeasurementError, first_rise, load, report, window
+from .waveform import MeasurementError, Withheld, calibrated, first_rise, load, report, window
 
 
 def figures(path, before_step, reset_release, after_step, stop=None):
-    time, bp, done = load(path, 3)
+    time, bp, done, _, error = load(path, 5)
     done_at = first_rise(time, done, done.max() / 2)
     if not reset_release < done_at < after_step:
         raise MeasurementError(f"cal_done rises at {done_at * 1e6:.4g} us, outside the search")
     found = {}
     found["q_before"], found["f0_before_khz"] = ringdown(*window(time, bp, before_step, reset_release), start=before_step)
-    found["q_after"], found["f0_khz"] = ringdown(*window(time, bp, after_step, stop), start=after_step)
-    found["quiet_us"] = quiet_time(*window(time, bp, done_at, after_step), start=done_at) * 1e6
     found["f0_before_khz"] /= 1e3
+    found["quiet_us"] = quiet_time(*window(time, bp, done_at, after_step), start=done_at) * 1e6
+
+    # a search that failed leaves an old code, whose Q says nothing of the calibration
+    problem = calibrated(time, done, error, after_step)
+    if problem:
+        raise Withheld(f"q_after withheld, {problem}", found)
+    found["q_after"], found["f0_khz"] = ringdown(*window(time, bp, after_step, stop), start=after_step)
     found["f0_khz"] /= 1e3
     return found
 

@@ -1,4 +1,4 @@
-"""Trim search on the section and alpha DAC alone, then a THD or .noise run at the trimmed code.
+"""Trim search on the section and alpha DAC alone, then a THD, .noise or ring-down run at the trimmed code.
 
 The edge is found as the search logic finds it: from the MSB, a trial code is kept when a kicked
 ring does not grow. This stands in for the detector, so these figures rest on the filter alone.
@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .ringdown import ringdown
 from .thd import thd
 from .waveform import MeasurementError, load, window
 
@@ -97,6 +98,46 @@ def search(environment, folder):
     return edge, max(edge - back_off(), 0)
 
 
+def measure_q(code, environment, folder, step=40e-3):
+    body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code))
+    body += f"vsig sig 0 pwl(0 {{vdd/2}} 5u {{vdd/2}} 5.01u {{vdd/2 + {step}}})\nvkick kick 0 0\n"
+    body += ".options method=gear reltol=1e-4\n.control\nsave v(bp_p) v(bp_n)\ntran 10n 35u 0 20n\n"
+    body += "let bp = v(bp_p) - v(bp_n)\nset wr_singlescale\nwrdata step.txt bp\n.endc\n.end\n"
+    run(header(environment["header"]) + body, folder, "step")
+    time, bp = load(folder / "step.txt")
+    return ringdown(time, bp, start=5e-6)[0]
+
+
+def moved(corner_header, folder, name, temp, vdd):
+    """A copy of the corner's header at another temperature and supply, the process and passives kept."""
+    text = Path(corner_header).read_text()
+    for pattern, line in ((r"(?m)^\.temp\s+\S+$", f".temp {temp:g}"),
+                          (r"(?m)^\.param\s+vdd\s*=\s*\S+$", f".param vdd={vdd:g}"),
+                          (r"(?m)^\.param\s+vddd\s*=\s*\S+$", f".param vddd={vdd:g}")):
+        text, count = re.subn(pattern, line, text)
+        if count != 1:
+            raise MeasurementError(f"{corner_header}: expected one line for {line.split()[0]} {line.split()[1].split('=')[0]}, found {count}")
+    path = folder / f"header_{name}.spice"
+    path.write_text(text)
+    return str(path)
+
+
+# the ends of the temperature and supply range
+ENDS = {"cold": (-20, 1.08), "hot": (85, 1.32)}
+
+
+def retained(environment, folder):
+    """Code found at one end of the range, Q measured with it at the other, both ways."""
+    found = {}
+    headers = {end: moved(environment["header"], folder, end, *point) for end, point in ENDS.items()}
+    for end, other, figure in (("cold", "hot", "q_retained_warming"), ("hot", "cold", "q_retained_cooling")):
+        edge, code = search(dict(environment, header=headers[end]), folder)
+        found[f"edge_code_{end}"] = edge
+        found[f"trim_code_{end}"] = code
+        found[figure] = measure_q(code, dict(environment, header=headers[other]), folder)
+    return found
+
+
 def measure_thd(code, environment, folder, amplitude=20e-3, frequency=1e6):
     body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code))
     body += f"vsig sig 0 sin({{vdd/2}} {amplitude} {frequency})\nvkick kick 0 0\n"
@@ -120,7 +161,7 @@ def measure_noise(code, environment, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.trim")
-    parser.add_argument("figure", choices=["thd", "noise"])
+    parser.add_argument("figure", choices=["thd", "noise", "retained"])
     args = parser.parse_args(argv)
     try:
         environment = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir")}
@@ -129,6 +170,11 @@ def main(argv=None):
         return 1
     folder = Path(environment["dir"])
     try:
+        if args.figure == "retained":
+            print("note: codes from the filter's own growth, standing in for the detector")
+            for name, value in retained(environment, folder).items():
+                print(f"{name} = {value:.6g}")
+            return 0
         edge, code = search(environment, folder)
         print(f"edge_code = {edge}")
         print(f"trim_code = {code}")

@@ -1,4 +1,4 @@
-"""Figures of the wake bench from its band-pass record (time, bp)."""
+"""Figures of the wake bench from its record (time, bp, cal_done, cal_err)."""
 
 import argparse
 import os
@@ -7,12 +7,17 @@ from pathlib import Path
 
 from .ringdown import ringdown
 from .settle import settle_time
-from .waveform import load, report, window
+from .waveform import Withheld, calibrated, load, report, window
 
 
 def figures(path, wake, tone_stop, half_step, half_stop, double_step, frequency=1e6):
-    time, bp = load(path)
+    time, bp, done, error = load(path, 4)
     found = {"gain_settle_us": settle_time(*window(time, bp, wake, tone_stop), frequency, wake) * 1e6}
+
+    # Q of a code that no good search stored is withheld
+    problems = [problem for problem in (calibrated(time, done, error, at) for at in (half_step, double_step)) if problem]
+    if problems:
+        raise Withheld(f"q_half_it and q_double_it withheld, {problems[0]}", found)
     found["q_half_it"], found["f0_half_khz"] = ringdown(*window(time, bp, half_step, half_stop), start=half_step)
     found["q_double_it"], found["f0_double_khz"] = ringdown(*window(time, bp, double_step), start=double_step)
     found["f0_half_khz"] /= 1e3

@@ -9,6 +9,14 @@ class MeasurementError(Exception):
     pass
 
 
+class Withheld(MeasurementError):
+    """Some figures stand and others are withheld; the run still fails."""
+
+    def __init__(self, message, found):
+        super().__init__(message)
+        self.found = found
+
+
 def load(path, columns=2):
     """Columns of an ngspice wrdata file; each vector is written as its own scale and value pair."""
     path = Path(path)
@@ -65,10 +73,30 @@ def settled_mean(time, value, share=0.2):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
+def level_at(time, value, at):
+    """Value at an instant, by linear interpolation; the instant must lie inside the record."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasurementError(f"{at * 1e6:.4g} us lies outside the record")
+    return float(np.interp(at, time, value))
+
+
+def calibrated(time, done, error, at, level=0.5):
+    """Why the calibration cannot be trusted at an instant, or None when cal_done is high and cal_err low."""
+    if level_at(time, done, at) < level:
+        return f"cal_done is low at {at * 1e6:.4g} us"
+    if level_at(time, error, at) > level:
+        return f"cal_err is high at {at * 1e6:.4g} us"
+    return None
+
+
 def report(program, compute):
     """Print each figure that compute() returns as 'name = value', or why there is none, and give the exit code."""
+    status = 0
     try:
         found = compute()
+    except Withheld as withheld:
+        print(f"{program}: {withheld}", file=sys.stderr)
+        found, status = withheld.found, 1
     except MeasurementError as error:
         print(f"{program}: {error}", file=sys.stderr)
         return 1
@@ -77,4 +105,4 @@ def report(program, compute):
             print(f"{program}: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
-    return 0
+    return status

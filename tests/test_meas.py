@@ -246,14 +246,23 @@ def test_load_rejects_garbled():
 
 # calibration and wake records
 
-def test_cal_figures_known(tmp_path):
+def cal_record(tmp_path, done_at=274e-6, error=0.0):
     time = uneven_time(380e-6, 60000)
     bp = 0.003 + np.where(time < 40e-6, ring(time, 1.9, amplitude=0.03, offset=0, delay=5e-6), 0)
     bp += np.where((time > 274e-6) & (time < 340e-6), ring(time, 2.1, amplitude=0.008, offset=0, delay=274e-6), 0)
     bp += np.where(time > 340e-6, ring(time, 2.1, amplitude=-0.03, offset=0, delay=340e-6), 0)
-    done = np.where(time > 274e-6, 1.2, 0.0)
-    path = write(tmp_path / "cal.txt", time, bp, done)
-    found = __import__("meas.cal", fromlist=["figures"]).figures(path, 5e-6, 40e-6, 340e-6)
+    done = np.where(time > done_at, 1.2, 0.0)
+    code = np.full_like(time, 15.0)
+    return write(tmp_path / "cal.txt", time, bp, done, code, np.where(time > done_at, error, 0.0))
+
+
+def run_cal(path):
+    return subprocess.run([sys.executable, "-m", "meas.cal", str(path), "--before-step", "5e-6", "--reset-release", "40e-6",
+                           "--after-step", "340e-6"], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_cal_figures_known(tmp_path):
+    found = __import__("meas.cal", fromlist=["figures"]).figures(cal_record(tmp_path), 5e-6, 40e-6, 340e-6)
     assert found["q_before"] == pytest.approx(1.9, rel=0.02)
     assert found["q_after"] == pytest.approx(2.1, rel=0.02)
     assert found["f0_khz"] == pytest.approx(1000, rel=0.01)
@@ -261,29 +270,70 @@ def test_cal_figures_known(tmp_path):
     assert 0.5 * math.log(8) / sigma < found["quiet_us"] * 1e-6 < math.log(8) / sigma + 1e-7
 
 
+def test_cal_command_prints_q_after(tmp_path):
+    done = run_cal(cal_record(tmp_path))
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["q_after"]) == pytest.approx(2.1, rel=0.02)
+
+
 def test_cal_without_done_fails(tmp_path):
     time = uneven_time(380e-6, 60000)
     bp = ring(time, 2.0, amplitude=0.03, offset=0, delay=5e-6)
-    path = write(tmp_path / "cal.txt", time, bp, np.zeros_like(time))
-    done = subprocess.run([sys.executable, "-m", "meas.cal", str(path), "--before-step", "5e-6", "--reset-release", "40e-6",
-                           "--after-step", "340e-6"], cwd=ROOT, capture_output=True, text=True)
+    zero = np.zeros_like(time)
+    done = run_cal(write(tmp_path / "cal.txt", time, bp, zero, zero, zero))
     assert done.returncode != 0
     assert "q_after" not in done.stdout
 
 
+def test_cal_error_withholds_q_after(tmp_path):
+    # a search that never trips keeps the reset code, whose Q may well lie inside the limits
+    done = run_cal(cal_record(tmp_path, error=1.2))
+    assert done.returncode != 0
+    assert "q_after" not in done.stdout
+    assert "q_before = " in done.stdout
+    assert "cal_err is high" in done.stderr
+
+
+def test_cal_missing_error_column_fails(tmp_path):
+    time = uneven_time(380e-6, 60000)
+    done = run_cal(write(tmp_path / "cal.txt", time, ring(time, 2.0), np.full_like(time, 1.2), np.zeros_like(time)))
+    assert done.returncode != 0
+    assert "q_after" not in done.stdout
+
+
+def wake_record(tmp_path, done=1.2, error=0.0, error_from=0.0):
+    time = uneven_time(425e-6, 100000)
+    envelope = np.where(time < 300e-6, 0.0, 1 - np.exp(-(time - 300e-6) / 1.5e-6))
+    bp = np.where(time < 340e-6, 0.01 * envelope * np.sin(2 * math.pi * 1e6 * time), 0)
+    bp += np.where((time > 360e-6) & (time < 384e-6), ring(time, 1.8, f0=0.5e6, amplitude=0.03, offset=0, delay=360e-6), 0)
+    bp += np.where(time > 405e-6, ring(time, 2.2, f0=2e6, amplitude=0.03, offset=0, delay=405e-6), 0)
+    done_column = np.where(time > 250e-6, done, 0.0)
+    error_column = np.where(time > error_from, error, 0.0)
+    return write(tmp_path / "wake.txt", time, bp, done_column, error_column)
+
+
+def wake_figures(path):
+    return __import__("meas.wake", fromlist=["figures"]).figures(path, 300e-6, 340e-6, 360e-6, 384e-6, 405e-6)
+
+
 def test_wake_figures_known(tmp_path):
-    time = uneven_time(550e-6, 120000)
-    envelope = np.where(time < 350e-6, 0.0, 1 - np.exp(-(time - 350e-6) / 1.5e-6))
-    bp = np.where(time < 400e-6, 0.01 * envelope * np.sin(2 * math.pi * 1e6 * time), 0)
-    bp += np.where((time > 430e-6) & (time < 480e-6), ring(time, 1.8, f0=0.5e6, amplitude=0.03, offset=0, delay=430e-6), 0)
-    bp += np.where(time > 510e-6, ring(time, 2.2, f0=2e6, amplitude=0.03, offset=0, delay=510e-6), 0)
-    path = write(tmp_path / "wake.txt", time, bp)
-    found = __import__("meas.wake", fromlist=["figures"]).figures(path, 350e-6, 400e-6, 430e-6, 480e-6, 510e-6)
+    found = wake_figures(wake_record(tmp_path))
     assert found["q_half_it"] == pytest.approx(1.8, rel=0.02)
     assert found["q_double_it"] == pytest.approx(2.2, rel=0.02)
     assert found["f0_half_khz"] == pytest.approx(500, rel=0.01)
     assert found["f0_double_khz"] == pytest.approx(2000, rel=0.01)
     assert found["gain_settle_us"] == pytest.approx(1.5 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.1)
+
+
+@pytest.mark.parametrize("done, error, error_from", [(0.0, 0.0, 0.0), (1.2, 1.2, 0.0), (1.2, 1.2, 390e-6)])
+def test_wake_withholds_q_without_a_good_search(tmp_path, done, error, error_from):
+    # err set before the second measurement only must withhold both figures as well
+    from meas.waveform import Withheld
+    with pytest.raises(Withheld) as withheld:
+        wake_figures(wake_record(tmp_path, done, error, error_from))
+    assert "q_half_it" not in withheld.value.found and "q_double_it" not in withheld.value.found
+    assert "gain_settle_us" in withheld.value.found
 
 
 # growth decision of the trim search
@@ -311,3 +361,33 @@ def test_load_keeps_the_later_of_repeated_times(tmp_path):
     data = load(write(tmp_path / "repeated.txt", time, value))
     assert list(data[0]) == list(np.linspace(0, 1e-6, 10))
     assert list(data[1]) == list(value[1::2])
+
+
+# the retained-code bench's headers at the ends of the range
+
+HEADER = """* tt
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+.param vdd=1.2
+.param vddd=1.2
+"""
+
+
+def test_moved_header_replaces_temperature_and_supplies(tmp_path):
+    from meas.trim import moved
+    corner = tmp_path / "header.spice"
+    corner.write_text(HEADER)
+    text = Path(moved(corner, tmp_path, "hot", 85, 1.32)).read_text()
+    assert ".temp 85\n" in text and ".temp 27" not in text
+    assert ".param vdd=1.32\n" in text and ".param vddd=1.32\n" in text
+    assert "mos_tt" in text and "seed=1" in text
+
+
+@pytest.mark.parametrize("drop", [".temp 27\n", ".param vddd=1.2\n"])
+def test_moved_header_without_a_line_fails(tmp_path, drop):
+    from meas.trim import moved
+    corner = tmp_path / "header.spice"
+    corner.write_text(HEADER.replace(drop, ""))
+    with pytest.raises(MeasurementError):
+        moved(corner, tmp_path, "cold", -20, 1.08)
