@@ -27,13 +27,13 @@ vref_meter iref_src iref 0
 
 * input: vdd/2 through 10 kOhm, a 40 mV step in reset and back after the search;
 * tone adds a sine at 1 MHz for the mute check (signoff sim ... cal --at tone=3e-3)
-vsig sig 0 pwl(0 0 1u {vdd/2} 5u {vdd/2} 5.01u {vdd/2 + step} 340u {vdd/2 + step} 340.01u {vdd/2})
+vsig sig 0 pwl(0 0 1u {vdd/2} 5u {vdd/2} 5.01u {vdd/2 + step} 320u {vdd/2 + step} 320.01u {vdd/2})
 vtone sig_tone sig sin(0 {tone} 1meg)
 rsig sig_tone vin 10k
 
-* logic pins: 250 kHz clock, reset released at 40 us
+* logic pins: 250 kHz clock, reset released at 30 us
 vclk clk 0 pulse(0 {vddd} 2u 10n 10n 1.99u 4u)
-vpor por_n 0 pwl(0 0 40u 0 40.1u {vddd})
+vpor por_n 0 pwl(0 0 30u 0 30.1u {vddd})
 vpdr pd_req 0 0
 vreq cal_req 0 0
 
@@ -50,7 +50,7 @@ vnext next_out 0 {vdd/2}
 .options method=gear reltol=1e-4 maxord=2
 .control
 save v(bp_p) v(bp_n) v(cal_done) v(cal_err) v(pd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vddd) i(vnext)
-tran 10n 380u 0 20n uic
+tran 10n 345u 0 20n uic
 
 let bp = v(bp_p) - v(bp_n)
 let code_now = 32*(v(code5) gt 0.5) + 16*(v(code4) gt 0.5) + 8*(v(code3) gt 0.5) + 4*(v(code2) gt 0.5) + 2*(v(code1) gt 0.5) + (v(code0) gt 0.5)
@@ -59,25 +59,25 @@ wrdata cal.txt bp v(cal_done) code_now v(cal_err)
 
 * logic levels are read at 0.5 V, inside the swing at every corner
 meas tran done_at when v(cal_done) = 0.5 rise = 1
-let cal_time_us = (done_at - 40.05u) * 1e6
+let cal_time_us = (done_at - 30.05u) * 1e6
 print cal_time_us
 
 let level = 0.5
-meas tran bit5 find v(code5) at = 335u
-meas tran bit4 find v(code4) at = 335u
-meas tran bit3 find v(code3) at = 335u
-meas tran bit2 find v(code2) at = 335u
-meas tran bit1 find v(code1) at = 335u
-meas tran bit0 find v(code0) at = 335u
-meas tran err_level find v(cal_err) at = 335u
+meas tran bit5 find v(code5) at = 318u
+meas tran bit4 find v(code4) at = 318u
+meas tran bit3 find v(code3) at = 318u
+meas tran bit2 find v(code2) at = 318u
+meas tran bit1 find v(code1) at = 318u
+meas tran bit0 find v(code0) at = 318u
+meas tran err_level find v(cal_err) at = 318u
 let code = 32*(bit5 gt level) + 16*(bit4 gt level) + 8*(bit3 gt level) + 4*(bit2 gt level) + 2*(bit1 gt level) + (bit0 gt level)
 let cal_err = err_level gt level
 print code cal_err
 
 * both supplies over a quiet stretch after calibration; vddd feeds only the logic's pin
 * buffers here, so the locked figure i_active_ua waits for the routed logic in cell transistors
-meas tran analog_current avg i(vdd) from = 300u to = 338u
-meas tran logic_current avg i(vddd) from = 300u to = 338u
+meas tran analog_current avg i(vdd) from = 286u to = 318u
+meas tran logic_current avg i(vddd) from = 286u to = 318u
 let i_analog_ua = -analog_current * 1e6
 let i_logic_pins_ua = -logic_current * 1e6
 print i_analog_ua i_logic_pins_ua
