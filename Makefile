@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CELLS := wlr_ota hair_cell comparator alpha_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics cosim setup cal test signoff logic-bench clean
+.PHONY: all netlists cosim setup cal test signoff crossings logic-bench clean
 all: netlists cosim
 
 # tools the project needs beside the machine's EDA set (signoff, ngspice, xschem, verilator)
@@ -26,9 +26,11 @@ signoff: setup all
 
 netlists: $(NETLISTS)
 
-# the leaf schematics are written from the device tables in xschem/gen
-schematics:
-	for cell in $(CELLS); do python3 xschem/gen/$$cell.py || exit 1; done
+# blocks and calibration at the crossings of process, supply, temperature and passives,
+# outside CI; the table is left in build/crossings/spec
+crossings: setup all
+	signoff run crossings/sutqtrim_crossings.toml -j 2 --out build/crossings; status=$$?; \
+		cat build/crossings/spec/table.md && exit $$status
 
 # xschem exits 1 with no netlist when $HOME has no .xschem, and drops runs
 # that share its undo files, so both are set for every call.
