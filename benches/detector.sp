@@ -10,7 +10,11 @@ sutqtrim detector: hair_cell and comparator on a stepped tone at v2
 .param tpd={tstart + 8*step}
 .param pdon={tpd + 10u/scale} pdoff={tpd + 20u/scale}
 
-vdd vdd 0 {vdd}
+* start-up runs: vstart 0 ramps the supply from zero, hold keeps pd high until 2 us,
+* and ring is a tone that starts as pd falls
+.param vstart={vdd} hold=0 ring=0 twake=2u
+
+vdd vdd 0 pwl(0 {vstart} 1u {vdd})
 vss vss 0 0
 vhc vdd vdd_hc 0
 vcmp vdd vdd_cmp 0
@@ -32,12 +36,14 @@ venv env vss pwl(0 0
 + {tpd} 0 {tpd+edge} 60m {tpd+30u/scale} 60m {tpd+30u/scale+edge} 0)
 
 * v2 stand-in: mid supply plus 5 mV of offset, through 10 kOhm, with the node's own load
-btone src vss v = {vdd/2 + 5m} + v(env)*sin(2*pi*{ftone}*time)
+vring ringenv vss pwl(0 0 {twake} 0 {twake+edge} {ring})
+btone src vss v = v(vdd)/2 + 5m + (v(env) + v(ringenv))*sin(2*pi*{ftone}*time)
 rsrc src in 10k
 cin in vss 30f
 
 * power-down from a logic buffer
-vpd pdsrc vss pwl(0 0 {pdon} 0 {pdon+1n} {vdd} {pdoff} {vdd} {pdoff+1n} 0)
+vpd pdsrc pdwake pwl(0 0 {pdon} 0 {pdon+1n} {vdd} {pdoff} {vdd} {pdoff+1n} 0)
+vhold pdwake vss pwl(0 0 1u {hold} {twake} {hold} {twake+1n} 0)
 rpd pdsrc pd 1k
 
 xhc in ihr pd bias_hc vdd_hc vss hair_cell
@@ -147,5 +153,27 @@ foreach scale 1 0.5 2
     end
   end
 end
+
+* start-up from power-on with every node at zero, pd falling at 2 us:
+* a 30 mV ring from pd falling must trip, and no ring must leave trip low
+let vset = v(vdd)[0]
+alterparam scale = 1
+alterparam vstart = 0
+alterparam hold = $&vset
+alterparam a1 = 0
+alterparam ring = 30m
+reset
+tran 2n 50u 0 10n uic
+let vhalf = 0.5*v(vdd)[length(v(vdd)) - 1]
+meas tran ready when v(trip)=$&vhalf rise=1 from=2u
+let det_ready_us = 1e6*(ready - 2e-6)
+print det_ready_us
+
+alterparam ring = 0
+reset
+tran 2n 50u 0 10n uic
+meas tran wakemax max v(trip) from=2u to=50u
+let det_wake_trip_v = wakemax
+print det_wake_trip_v
 .endc
 .end
