@@ -43,7 +43,6 @@ T {long, off with rstb high in power-down} 4990 154 0 0 0.2 0.2 {}
 T {holds rst low while pdb is off} 4630 394 0 0 0.2 0.2 {}
 T {shorts out to x in reset, small charge} 5350 -86 0 0 0.2 0.2 {}
 T {pairs with Mzn at mid supply} 5350 154 0 0 0.2 0.2 {}
-T {off in power-down, Mn would leak 7 nA} 5710 -326 0 0 0.2 0.2 {}
 T {holds the I_hr mirror off while reset} 5710 -86 0 0 0.2 0.2 {}
 T {follower amplifier} 540 840 0 0 0.4 0.4 {}
 T {62 nA, sets the crossover with Ca} 850 974 0 0 0.2 0.2 {}
@@ -152,7 +151,6 @@ N 5380 -140 5380 240 {lab=out}
 N 5300 240 5380 240 {lab=out}
 N 5300 210 5300 240 {lab=out}
 N 5300 -30 5300 150 {lab=x}
-N 5660 -270 5660 -90 {lab=ru}
 N 620 1220 620 1270 {lab=sh}
 N 620 1220 800 1220 {lab=sh}
 N 800 1220 980 1220 {lab=sh}
@@ -336,112 +334,108 @@ C {lab_pin.sym} 5260 180 0 0 {name=l92 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 5300 180 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5380 60 0 1 {name=l94 sig_type=std_logic lab=out}
 C {lab_pin.sym} 5300 60 0 0 {name=l95 sig_type=std_logic lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5640 -300 0 0 {name=Mrp l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 -300 0 0 {name=l96 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 5660 -330 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5660 -300 0 1 {name=l98 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5640 -60 0 0 {name=Mru l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5620 -60 0 0 {name=l99 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 5660 -60 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5660 -30 0 1 {name=l101 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 5660 -180 0 1 {name=l102 sig_type=std_logic lab=ru}
+C {lab_pin.sym} 5620 -60 0 0 {name=l96 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 5660 -90 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5660 -60 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5660 -30 0 1 {name=l99 sig_type=std_logic lab=rd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1000 0 0 {name=Mht l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 1000 0 0 {name=l103 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 800 970 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 1000 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 1000 0 0 {name=l100 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 800 970 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 1000 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=Mha l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1300 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1300 0 1 {name=l107 sig_type=std_logic lab=out}
+C {lab_pin.sym} 580 1300 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1300 0 1 {name=l104 sig_type=std_logic lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1300 0 0 {name=Mhb l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 1300 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1300 0 1 {name=l109 sig_type=std_logic lab=hr}
-C {lab_pin.sym} 800 1220 0 1 {name=l110 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 940 1300 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1300 0 1 {name=l106 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 800 1220 0 1 {name=l107 sig_type=std_logic lab=sh}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=Mda l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1540 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1570 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1540 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1540 0 0 {name=Mdb l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1570 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 1540 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1410 0 1 {name=l115 sig_type=std_logic lab=da}
-C {lab_pin.sym} 980 1410 0 1 {name=l116 sig_type=std_logic lab=db}
+C {lab_pin.sym} 980 1570 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1540 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1410 0 1 {name=l112 sig_type=std_logic lab=da}
+C {lab_pin.sym} 980 1410 0 1 {name=l113 sig_type=std_logic lab=db}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1300 0 0 {name=Mpc l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 1270 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1340 1300 0 1 {name=l118 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 1270 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 1300 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1540 0 0 {name=Mdc l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1540 0 0 {name=l119 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1340 1570 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 1540 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 1350 0 1 {name=l122 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1300 1540 0 0 {name=l116 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1340 1570 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 1540 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 1350 0 1 {name=l119 sig_type=std_logic lab=pc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=Mpo l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 1300 0 0 {name=l123 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 1700 1270 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 1300 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 1300 0 0 {name=l120 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1700 1270 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 1300 0 1 {name=l122 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1540 0 0 {name=Mno l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 1540 0 0 {name=l126 sig_type=std_logic lab=da}
-C {lab_pin.sym} 1700 1570 0 1 {name=l127 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 1540 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1880 1420 0 1 {name=l129 sig_type=std_logic lab=va}
+C {lab_pin.sym} 1660 1540 0 0 {name=l123 sig_type=std_logic lab=da}
+C {lab_pin.sym} 1700 1570 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 1540 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 1420 0 1 {name=l126 sig_type=std_logic lab=va}
 C {sg13g2_pr/cap_cmim.sym} 1880 1540 0 0 {name=Ca model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1880 1570 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 1570 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1000 0 0 {name=Mnbp l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 1000 0 0 {name=l131 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 2320 970 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2320 1000 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2280 1000 0 0 {name=l128 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 2320 970 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 1000 0 1 {name=l130 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1540 0 0 {name=Mnb l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1570 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2320 1540 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2320 1360 0 1 {name=l136 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2320 1570 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1540 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1360 0 1 {name=l133 sig_type=std_logic lab=nb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2660 1240 0 0 {name=Mls l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2640 1240 0 0 {name=l137 sig_type=std_logic lab=va}
-C {lab_pin.sym} 2680 1210 0 1 {name=l138 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2680 1240 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2640 1240 0 0 {name=l134 sig_type=std_logic lab=va}
+C {lab_pin.sym} 2680 1210 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 1240 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2660 1380 0 0 {name=Mlp l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2680 1380 0 1 {name=l140 sig_type=std_logic lab=m}
-C {lab_pin.sym} 2680 1310 0 1 {name=l141 sig_type=std_logic lab=m}
+C {lab_pin.sym} 2680 1380 0 1 {name=l137 sig_type=std_logic lab=m}
+C {lab_pin.sym} 2680 1310 0 1 {name=l138 sig_type=std_logic lab=m}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2660 1600 0 0 {name=Mlk l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2640 1600 0 0 {name=l142 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 2680 1630 0 1 {name=l143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2680 1600 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2680 1500 0 1 {name=l145 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2640 1600 0 0 {name=l139 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2680 1630 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 1600 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 1500 0 1 {name=l142 sig_type=std_logic lab=vb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1000 0 0 {name=Mr l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 970 0 1 {name=l146 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3120 1000 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3120 970 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3120 1000 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3460 1000 0 0 {name=Mo l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 970 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3480 1000 0 1 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4020 1100 0 1 {name=l150 sig_type=std_logic lab=ihr}
+C {lab_pin.sym} 3480 970 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3480 1000 0 1 {name=l146 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 1100 0 1 {name=l147 sig_type=std_logic lab=ihr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1300 0 0 {name=Mn l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3080 1300 0 0 {name=l151 sig_type=std_logic lab=va}
-C {lab_pin.sym} 3120 1300 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3440 1050 0 1 {name=l153 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 3080 1300 0 0 {name=l148 sig_type=std_logic lab=va}
+C {lab_pin.sym} 3120 1300 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3440 1050 0 1 {name=l150 sig_type=std_logic lab=rd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1500 0 0 {name=Mp l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3080 1500 0 0 {name=l154 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 3120 1530 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3460 1400 0 1 {name=l156 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 3080 1500 0 0 {name=l151 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 3120 1530 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3460 1400 0 1 {name=l153 sig_type=std_logic lab=hr}
 C {sg13g2_pr/cap_cmim.sym} 3460 1500 0 0 {name=Chr model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3460 1530 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3460 1530 0 1 {name=l154 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4300 1240 0 0 {name=Mpbp l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4320 1210 0 1 {name=l158 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4320 1240 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4320 1210 0 1 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4320 1240 0 1 {name=l156 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 1480 0 0 {name=Mpbn l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 1510 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4320 1480 0 1 {name=l161 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4280 1360 0 0 {name=l162 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 4320 1360 0 1 {name=l163 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 4320 1510 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4320 1480 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4280 1360 0 0 {name=l159 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 4320 1360 0 1 {name=l160 sig_type=std_logic lab=pdb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4660 1240 0 0 {name=Mpu l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4640 1240 0 0 {name=l164 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 4680 1210 0 1 {name=l165 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4680 1240 0 1 {name=l166 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4680 1270 0 1 {name=l167 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 4640 1240 0 0 {name=l161 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 4680 1210 0 1 {name=l162 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4680 1240 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4680 1270 0 1 {name=l164 sig_type=std_logic lab=pc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4660 1480 0 0 {name=Mpd l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4640 1480 0 0 {name=l168 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 4680 1450 0 1 {name=l169 sig_type=std_logic lab=va}
-C {lab_pin.sym} 4680 1510 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4680 1480 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4640 1480 0 0 {name=l165 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 4680 1450 0 1 {name=l166 sig_type=std_logic lab=va}
+C {lab_pin.sym} 4680 1510 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4680 1480 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 5200 1300 0 0 {name=Cw1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 5200 1270 0 1 {name=l172 sig_type=std_logic lab=out}
-C {lab_pin.sym} 5200 1330 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5200 1270 0 1 {name=l169 sig_type=std_logic lab=out}
+C {lab_pin.sym} 5200 1330 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 5200 1540 0 0 {name=Cw2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5200 1510 0 1 {name=l174 sig_type=std_logic lab=hr}
-C {lab_pin.sym} 5200 1570 0 1 {name=l175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5700 1100 0 0 {name=l176 sig_type=std_logic lab=ihr}
+C {lab_pin.sym} 5200 1510 0 1 {name=l171 sig_type=std_logic lab=hr}
+C {lab_pin.sym} 5200 1570 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5700 1100 0 0 {name=l173 sig_type=std_logic lab=ihr}
