@@ -60,8 +60,7 @@ hold the analog blocks and the logic's pin buffers but not the logic itself.
 
 The measurements in meas/ are tested by tests/test_meas.py on signals with known answers (ring
 downs of known Q with a DC offset, envelopes, loop gains with known margins, tones with known
-harmonics) and on garbled or missing inputs, which must fail. tests/test_schematics.py checks
-that each committed schematic is its generator's output.
+harmonics) and on garbled or missing inputs, which must fail.
 
 Planted faults
 --------------

@@ -56,7 +56,7 @@ The trimmed code is 15 at tt (edge 44), and Q before trim (code 24) is 2.54. Cal
 | qtrim_ctrl | rtl/qtrim_ctrl.sv | search, back-off, code register, clock gate |
 | qtrim_cosim | rtl/qtrim_cosim.sv | one input and one output vector for d_cosim |
 
-The leaf schematics are generated from the device tables in xschem/gen/ (`make schematics`), which carry the reason for each size. doc/ holds the datasheet, the verification plan with CI's run time, the design review and the design notes.
+The leaf schematics are the source of those cells, drawn and edited in xschem, with the reason for each size beside each device; `make netlists` writes their netlists into build/ with xschem's own netlister. doc/ holds the datasheet, the verification plan with CI's run time, the design review and the design notes.
 
 ## Use
 
