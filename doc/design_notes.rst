@@ -65,11 +65,43 @@ DC servo of the gain stage at ff_hot
    a larger Cg.
 
 Start-up of the gain stage
-   From a feedback node at 0 V the gain stage took 65 us to leave its rail. An anti-parallel
-   nMOS clamp between the feedback node and the input cut this to 14 us at tt. It is still 38 us
-   at ss_cold. The detector is powered up with mute at the start of a search, so this delay falls
-   on the first trial (code 32), which lies below the edge near code 43 and must not trip anyway.
-   The start-up delay still needs a fix of its own.
+   From power-on the servo node x starts at 0 V, and the 1.3 nA servo took 14 us at tt and
+   38 us at ss_cold to bring the gain stage off its rail, so the first trial (code 32) could
+   read quiet and a part whose edge lies near code 30 would store a code that is too high.
+   Charging C_hr at power-up also went through the rectified-current mirror, and trip rose
+   0.65 us after pd fell with no ring at all (1.0 us at ss). For about 3 us after pd falls, a
+   reset timed by 15 nA into 75 fF now closes the gain stage's output onto x, so the amplifier
+   settles x in unity feedback with its whole tail current, and the reset holds the
+   rectified-current mirror off. Power-up then adds 1.1 to 6.9 us to the decision at every
+   corner and crossing, and trip stays below 0.2 mV with no ring (detector bench,
+   det_ready_us and det_wake_trip_v, schematic).
+
+Leakage of the start-up reset
+   With the reset logic on vdd, the pull-up on the mirror diode let the charging rectifier
+   leak, and the detector drew 20.8 nA in power-down at ff_hot against 13.9 nA before. A series
+   switch left 18.1 nA, because the first inverter's off nMOS leaked about 2.7 nA with vdd
+   across it. Both inverters on the inverted pd gave 14.2 nA, but the loop bench's operating
+   point then failed at tt and ss_cold. The first inverter now runs from the inverted pd, the
+   second from vdd with a 0.3/10 um pull-down, and rst is held low in power-down, so the mirror
+   pull-up is off there by itself. The detector bench reads 15.4 nA at ff_hot, and the loop
+   bench converges at every corner.
+
+Trip chattering on a clipped ring
+   On a rail-clipped ring the rectifier charges the comparator's node in one pulse a cycle,
+   and ihr sagged from 1.196 V to 0.861 V between pulses at tt, so trip fell for 0.11 us in
+   every 1.23 us cycle at tt and ff_hot, and three of the codes 48, 56 and 63 read as quiet
+   under a strict window test (clipped bench). A hold current into ihr while tripped mends it.
+   At 10 nA (half of I_th) the release reached 3.03 us at ss_cold against 3 us, so it is about
+   6 nA (a third of I_th), which gives a release of 2.52 us at ss_cold, and no code from 48 to
+   63 drops trip inside the window at any corner. The clipped ring runs at 698 to 987 kHz, not
+   the 0.4 MHz that a reading of the plan had feared.
+
+Start-up figure of the detector
+   The time from pd falling to trip on a 30 mV ring was 17.6 us at ss and 85 C against the
+   16 us before the first kick, but the same ring needs 14.6 us to trip on a running detector
+   there, because the threshold is 30 mV at that crossing. The row det_ready_us takes the delay
+   that power-up adds (3.0 us at that point), and the raw time is printed beside it as
+   det_ready_trip_us.
 
 Comparator threshold of 60 mV at ff_hot
    The sink diode ran at Vgs = 84 mV, below 4 kT/q, and the power-down nMOS on ihr leaked 3.4 nA,
@@ -142,3 +174,9 @@ Power-down leakage of wlr_ota
    so the only path left is the off current of two pMOS (0.1 nA each). The section then draws
    23 nA asleep at ff_hot, and wlr_ota and sos gained the ports pd and en (en is the complement
    of pd).
+
+Supply symbols in the drawn schematics
+   xschem's vdd and gnd symbols write .GLOBAL vdd and .GLOBAL vss into the cell's netlist,
+   which would join the separate bench supplies of the whole-circuit decks (the reference source
+   and the next stage). Supplies are drawn as labels on rails, and no cell netlist has a .GLOBAL
+   line.
