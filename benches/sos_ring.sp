@@ -60,34 +60,101 @@ print q_ring f0_khz bp_offset_mv sos_supply_ua
 linearize bp
 wrdata ring.txt bp
 
-* edge of oscillation: growth of the kicked ring against alpha
+* edge of oscillation at 0.5x, 1x and 2x I_T: growth of a kicked ring against alpha
+* alpha is bracketed in steps of 0.05 and the bracket halved four times (0.003), then the
+* growth is interpolated inside it; times follow 1/I_T so every current sees the same periods
 * results are kept in shell variables because every tran starts a new plot
-alterparam tstep=100u
-alterparam tkick=5u
-set edge = 0
-set kick_mv = 0
-set growth_last = 0
-set alpha_last = 0
-foreach a 1.70 1.75 1.80 1.85 1.90 1.95 2.00 2.05
-  alterparam alpha = $a
-  reset
-  tran 5n 14u 4u
-  let bpk = v(v1) - v(v2)
-  meas tran amp1 pp bpk from=6u to=9u
-  meas tran amp2 pp bpk from=11u to=14u
-  let growth = ln(amp2/amp1)/5
-  if (growth > 0) & ($growth_last < 0) & ($edge = 0)
-    let edge_now = $alpha_last + ($a - $alpha_last)*$growth_last/($growth_last - growth)
-    set edge = "$&edge_now"
-    meas tran v2_max max v(v2) from=5.1u to=6.1u
-    meas tran v2_min min v(v2) from=5.1u to=6.1u
-    let kick_now = 500*(v2_max - v2_min)
-    set kick_mv = "$&kick_now"
+alterparam tstep=1
+foreach scale 0.5 1 2
+  let value = 1e-6*$scale
+  set itail_now = "$&value"
+  let value = 5e-6/$scale
+  set tkick_now = "$&value"
+  let value = 5e-9/$scale
+  set tres = "$&value"
+  let value = 14e-6/$scale
+  set tstop = "$&value"
+  let value = 4e-6/$scale
+  set tstart = "$&value"
+  let value = 6e-6/$scale
+  set early_from = "$&value"
+  let value = 9e-6/$scale
+  set early_to = "$&value"
+  let value = 11e-6/$scale
+  set late_from = "$&value"
+  let value = 6.1e-6/$scale
+  set kick_to = "$&value"
+  let value = 5.1e-6/$scale
+  set kick_from = "$&value"
+  alterparam itail = $itail_now
+  alterparam tkick = $tkick_now
+  set alpha_low = 0
+  set alpha_high = 0
+  set growth_low = 0
+  set growth_high = 0
+  set alpha_now = 1.70
+  set runs = 0
+  set halvings = 0
+  while $runs < 18
+    alterparam alpha = $alpha_now
+    reset
+    tran $tres $tstop $tstart
+    let bpk = v(v1) - v(v2)
+    meas tran amp1 pp bpk from=$early_from to=$early_to
+    meas tran amp2 pp bpk from=$late_from to=$tstop
+    meas tran v2_max max v(v2) from=$kick_from to=$kick_to
+    meas tran v2_min min v(v2) from=$kick_from to=$kick_to
+    let growth = ln(amp2/amp1)
+    set growth_now = "$&growth"
+    let value = 500*(v2_max - v2_min)
+    set kick_now = "$&value"
+    if $growth_now > 0
+      set alpha_high = $alpha_now
+      set growth_high = $growth_now
+    else
+      set alpha_low = $alpha_now
+      set growth_low = $growth_now
+    end
+    if ($alpha_high = 0) & ($runs < 12)
+      let value = $alpha_now + 0.05
+    else
+      if ($alpha_low = 0) | ($alpha_high = 0) | ($halvings = 4)
+        break
+      end
+      let value = ($alpha_low + $alpha_high)/2
+      let halving = $halvings + 1
+      set halvings = "$&halving"
+    end
+    set alpha_now = "$&value"
+    let value = $runs + 1
+    set runs = "$&value"
   end
-  set growth_last = "$&growth"
-  set alpha_last = $a
+  * no bracket leaves the figure unprinted, so the bench fails instead of reporting a default
+  if ($alpha_low > 0) & ($alpha_high > 0) & ($halvings = 4)
+    let value = $alpha_low + ($alpha_high - $alpha_low)*(0 - ($growth_low))/(($growth_high) - ($growth_low))
+    if $scale = 0.5
+      set edge_half = "$&value"
+    end
+    if $scale = 1
+      set edge_unit = "$&value"
+      set kick_mv = $kick_now
+    end
+    if $scale = 2
+      set edge_double = "$&value"
+    end
+  else
+    echo "error: no edge of oscillation found between alpha 1.70 and 2.30 at $scale x I_T"
+  end
 end
-echo "edge_alpha = $edge"
-echo "kick_ring_mv = $kick_mv"
+alterparam itail = 1u
+if $?edge_half & $?edge_unit & $?edge_double
+  echo "edge_alpha_half = $edge_half"
+  echo "edge_alpha = $edge_unit"
+  echo "edge_alpha_double = $edge_double"
+  compose edges values $edge_half $edge_unit $edge_double
+  let spread = vecmax(edges) - vecmin(edges)
+  echo "edge_spread = $&spread"
+  echo "kick_ring_mv = $kick_mv"
+end
 .endc
 .end
