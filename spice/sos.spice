@@ -9,14 +9,14 @@ xfi2 v1 v2 v2 tail_fi2 pd en vdd vss wlr_ota
 xfb1 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 xfb2 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 
-* node capacitance at tt, 1 uA tails, wlr_ota V_L = 455 mV
-* target per node: 357 fF, which puts f0 at 1.00 MHz in the sos_ring bench
+* node capacitance at tt, 1 uA tails, wlr_ota V_L = 421 mV
+* target per node: 383 fF, which puts f0 at 1.00 MHz in the sos_ring bench
 * wlr_ota input 53.6 fF (well, gate, junctions), wlr_ota output 21.5 fF
-* v1: 5 inputs 268.2, 3 outputs 64.5, wire 5.0, kick cap 2.5, c1 16.7
-* v2: 4 inputs 214.4, 1 output 21.5, wire 5.0, hair cell 20.0, c2 95.8
+* v1: 5 inputs 268.2, 3 outputs 64.5, wire 5.0, kick cap 2.5, c1 42.8
+* v2: 4 inputs 214.4, 1 output 21.5, wire 5.0, hair cell 20.0, c2 122.1
 * both nodes count the next-stage wlr_ota input placed by the testbench
-xc1 v1 vss cap_cmim w=3.28e-6 l=3.28e-6
-xc2 v2 vss cap_cmim w=7.94e-6 l=7.94e-6
+xc1 v1 vss cap_cmim w=5.29e-6 l=5.29e-6
+xc2 v2 vss cap_cmim w=8.97e-6 l=8.97e-6
 
 * routing of v1 and v2, drawn alike
 xw1 v1 vss cparasitic c=5f
@@ -26,7 +26,7 @@ xw2 v2 vss cparasitic c=5f
 xen_n en pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xen_p en pd vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
 
-* kick: 2.47 fF of 357 fF steps v1 by vdd / 145
+* kick: 2.47 fF of 383 fF steps v1 by vdd / 155
 * the inverter drives only the kick capacitor, so it is small, slow and long against leakage
 xkn kick_b kick vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 xkp kick_b kick vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
