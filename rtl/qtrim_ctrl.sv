@@ -1,8 +1,8 @@
 module qtrim_ctrl #(
-  parameter logic [5:0] C_NOM     = 6'd24,
-  parameter logic [5:0] N_B       = 6'd29,
-  parameter logic [5:0] EDGE_LOW  = 6'd29,
-  parameter logic [5:0] EDGE_HIGH = 6'd59
+  parameter logic [5:0] C_NOM     = 6'd20,
+  parameter logic [5:0] N_B       = 6'd28,
+  parameter logic [5:0] EDGE_LOW  = 6'd28,
+  parameter logic [5:0] EDGE_HIGH = 6'd58
 ) (
   input  logic       clk,
   input  logic       por_n,
