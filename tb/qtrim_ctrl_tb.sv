@@ -5,8 +5,6 @@
 // It also counts unknown outputs from power-up on (reset_unknowns).
 module qtrim_ctrl_tb;
 
-  localparam int N_B = 29;
-  localparam int C_NOM = 24;
   localparam real PERIOD = 4000.0;
 
   logic       clk = 1'b0;
@@ -70,7 +68,7 @@ module qtrim_ctrl_tb;
     edge_code = edge_at;
     por_n = 1'b0;
     repeat (3) @(negedge clk);
-    check(code == C_NOM, "reset loads C_NOM");
+    check(code == dut.C_NOM, "reset loads C_NOM");
     check(!mute && !cal_busy && !cal_done, "outputs idle in reset");
     por_n = 1'b1;
   endtask
@@ -100,7 +98,7 @@ module qtrim_ctrl_tb;
     start_cycle = $rtoi($time / PERIOD);
     wait_done();
     cycles = $rtoi($time / PERIOD) - start_cycle;
-    check(code == 44 - N_B && !cal_err, "edge 44 gives code 15");
+    check(code == 44 - dut.N_B && !cal_err, "edge 44 gives its code");
     check(cycles <= 60, $sformatf("search took %0d cycles", cycles));
 
     // the code is held through power-down, and pd follows pd_req without a clock edge
@@ -108,7 +106,7 @@ module qtrim_ctrl_tb;
     #100 pd_req = 1'b1;
     #10 check(pd, "pd follows pd_req at once");
     repeat (20) @(negedge clk);
-    check(code == 15, "code held in power-down");
+    check(code == 44 - dut.N_B, "code held in power-down");
 
     // the clock is gated while no search runs
     begin
@@ -126,7 +124,7 @@ module qtrim_ctrl_tb;
     // cal_req while asleep starts nothing
     request_search();
     repeat (5) @(negedge clk);
-    check(!cal_busy && cal_done && code == 15, "cal_req ignored while pd_req is high");
+    check(!cal_busy && cal_done && code == 44 - dut.N_B, "cal_req ignored while pd_req is high");
     pd_req = 1'b0;
     #10 check(!pd, "pd falls with pd_req");
 
@@ -138,7 +136,7 @@ module qtrim_ctrl_tb;
     repeat (10) @(negedge clk);
     pd_req = 1'b1;
     wait_done();
-    check(code == 50 - N_B && !cal_err, "edge 50 gives code 21");
+    check(code == 50 - dut.N_B && !cal_err, "edge 50 gives its code");
     @(negedge clk);
     check(pd, "pd_req takes effect after the search");
     pd_req = 1'b0;
@@ -150,7 +148,7 @@ module qtrim_ctrl_tb;
 
     power_on(61);
     wait_done();
-    check(code == 61 - N_B && cal_err, "edge 61 sets cal_err and loads its code");
+    check(code == 61 - dut.N_B && cal_err, "edge 61 sets cal_err and loads its code");
 
     // no trip at all keeps the previous code
     power_on(44);
@@ -159,19 +157,19 @@ module qtrim_ctrl_tb;
     request_search();
     repeat (2) @(negedge clk);
     wait_done();
-    check(code == 15 && cal_err, "no trip keeps the previous code with cal_err");
+    check(code == 44 - dut.N_B && cal_err, "no trip keeps the previous code with cal_err");
 
     // every edge code in range
-    for (int trial_edge = 29; trial_edge <= 59; trial_edge += 5) begin
+    for (int trial_edge = dut.EDGE_LOW; trial_edge <= dut.EDGE_HIGH; trial_edge += 5) begin
       power_on(trial_edge);
       wait_done();
-      check(code == trial_edge - N_B && !cal_err, $sformatf("edge %0d", trial_edge));
+      check(code == trial_edge - dut.N_B && !cal_err, $sformatf("edge %0d", trial_edge));
     end
 
     // a second reset with the clock stopped between edges, then pd_req in reset
     @(negedge clk);
     por_n = 1'b0;
-    #1000 check(!any_unknown() && code == C_NOM, "second reset between clock edges");
+    #1000 check(!any_unknown() && code == dut.C_NOM, "second reset between clock edges");
     pd_req = 1'b1;
     #10 check(pd && !any_unknown(), "pd_req in reset");
 
