@@ -1,5 +1,5 @@
 module qtrim_ctrl #(
-  parameter logic [5:0] C_NOM     = 6'd20,
+  parameter logic [5:0] C_NOM     = 6'd22,
   parameter logic [5:0] N_B       = 6'd28,
   parameter logic [5:0] EDGE_LOW  = 6'd28,
   parameter logic [5:0] EDGE_HIGH = 6'd58

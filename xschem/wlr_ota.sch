@@ -100,10 +100,10 @@ T {w/l 10 puts its source} 170 -20 0 0 0.2 0.2 {}
 T {near the diode voltage} 170 -5 0 0 0.2 0.2 {}
 T {as n4c} 470 -20 0 0 0.2 0.2 {}
 T {input mirrors} 20 60 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 160 0 1 {name=N2 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 160 0 0 {name=N4 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 1 {name=N1 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 160 0 0 {name=N3 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 160 0 1 {name=N2 l=0.75u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 160 0 0 {name=N4 l=0.75u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 1 {name=N1 l=0.75u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 160 0 0 {name=N3 l=0.75u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 160 0 190 {}
 N 140 160 140 190 {}
 N 40 160 70 160 {}
@@ -141,7 +141,7 @@ N 440 -30 440 40 {}
 N 440 40 440 130 {}
 C {lab_wire.sym} 440 40 0 0 {name=l26 sig_type=std_logic lab=sa}
 T {w/l 12 for ic 0.1 at 1 ua,} -60 280 0 0 0.2 0.2 {}
-T {12 um2 for matching} -60 295 0 0 0.2 0.2 {}
+T {13.5 um2, between matching and lag} -60 295 0 0 0.2 0.2 {}
 T {as n2} 130 280 0 0 0.2 0.2 {}
 T {as n2} 260 280 0 0 0.2 0.2 {}
 T {as n2} 430 280 0 0 0.2 0.2 {}
