@@ -36,6 +36,33 @@ Section oscillating at alpha = 1.5
    because the mirrors are in moderate inversion, so the edge is 1.90 at 0.5x I_T and 1.82 at
    2x I_T.
 
+Edge of oscillation moving with I_T
+   With the mirrors of 6/2 um (nMOS) and 1/2 um (pMOS), the edge in the sos_ring bench fell
+   from alpha 1.895 at 0.5x I_T to 1.866 at 1x and 1.818 at 2x (tt), a spread of 0.077 at tt,
+   0.139 at ss_cold and 0.098 at ff_hot. The nMOS mirrors ran in moderate inversion and the
+   pMOS mirror in strong inversion, so their poles grew more slowly than f0 and the lag grew
+   with current. In weak inversion a mirror's pole is I/(n U_T C_m) while f0 follows the same
+   current, so the lag n U_T C_m / (V_L C) does not depend on I_T. Three sizings were tried,
+   each with the pMOS mirror at 12/0.5 um in two fingers (inversion coefficient 0.13 to 0.30 at
+   1 uA) and C1 and C2 re-sized for its larger output capacitance (42.8 and 122.1 fF, about
+   383 fF a node, f0 1.00 MHz at tt):
+
+   - nMOS 6/0.5 um: spread 0.021, 0.023 and 0.007 (tt, ss_cold, ff_hot), but the ten mismatch
+     samples gave a calibrated Q of 1.678 to 2.099 with N_B = 29, below the 1.7 limit.
+   - nMOS 12/1 um in two fingers, four times the area: the mismatch set gave 1.793 to 1.967
+     with N_B = 29, and the spread 0.008, 0.012 and 0.048. At ff_hot the diode of the mirror
+     sits near 50 mV at 0.25 uA, below 3 U_T, so its own drain term raises its conductance at
+     low current, and the larger gate capacitance turns that into a lag that falls at 0.5x
+     I_T. With N_B = 28, Q at 2x I_T and ff_hot was 2.310, 0.04 inside the 2.35 limit.
+   - nMOS 9/0.75 um in two fingers, between the two: spread 0.016, 0.019 and 0.022, and with
+     N_B = 28 a calibrated Q of 2.041 at tt, 1.939 to 2.130 over the corners and 1.809 to 2.132
+     over the mismatch set, and 1.919 to 2.268 at 0.5x and 2x I_T. These sizes are kept.
+
+   The cell now has V_L of 436 mV at tt (421 to 470 mV over the corners), 33 dB of gain, 4 to
+   14 mV of systematic offset from P2's drain-induced barrier lowering at L = 0.5 um, and its
+   pMOS mirror leaks more asleep, so the analog share in power-down at ff_hot rose from 125 to
+   149 nA (wake bench).
+
 Droop of the held input
    With FI1's input left floating on its own well while muted, the well leaked 0.24 nA at 85 C
    and the held input fell from 0.66 V to 0.24 V within the search. While muted, the input is now
@@ -143,6 +170,11 @@ Pedestal and back-off
    spread of 1.38 between 0.5x and 2x I_T), and edges from 29 to 59 are accepted, which keeps
    the trimmed I_alpha/I_T at 1.6 or less. The margin at 0.5x and 2x I_T is thin, and the fix
    belongs in the mirrors of wlr_ota.
+
+   With the weak-inversion mirrors (entry above) the edge lies at codes 47 to 51 at tt, and
+   N_B = 29 gave Q = 1.939 at tt. N_B = 28 centres it at 2.04 (code 22), the accepted edges are
+   28 to 58, and C_NOM is 22, the trimmed code at tt. Centring Q costs a trimmed I_alpha/I_T of
+   1.44 in place of 1.30, which puts the analog supply at 10.0 uA at tt.
 
 Whole circuit
 -------------

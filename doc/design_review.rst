@@ -190,3 +190,58 @@ and the parts stand in signoff/pending (aon, flow, logic_power).
      - cal_req counts only after it has been seen low since reset.
      - logic bench (cal_req held high through a wake)
      - not built
+
+Third reading: calibration that never works, clipped rings, retained code, iref
+-------------------------------------------------------------------------------
+
+A further reading of the plan and the specification, without simulation, gave four cases. Each
+was run on the shortest bench that shows it, and each held, so each has a row here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 20 11
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - With trip stuck low (a dead hair cell or comparator) every trial bit is kept, the edge
+       reads 63, cal_err is set and the reset code stays. That code already gives Q near 2, so
+       the Q rows would pass with no calibration at all.
+     - serious
+     - cal and wake withhold their Q figures, and so fail the rows, unless cal_done is high and
+       cal_err low when Q is measured. The model must do the same once built.
+     - tests/test_meas.py (Q withheld on err, on done low, and on err raised before the second
+       wake); cal at tt with the comparator's output tied low, run once outside CI
+     - CASE1
+   * - C2
+     - A trial far above the edge clips at the rails and its frequency falls, so an integrating
+       comparator could see less average rectified current than its threshold, and codes 48
+       to 63 would read as quiet.
+     - serious
+     - The comparator holds about a third of I_th into its node while tripped, so the gaps
+       between rectifier pulses of a clipped ring do not drop trip.
+     - clipped bench (detector_clipped: codes 48, 56 and 63 on the analog top, every corner);
+       codes 48 to 63 once outside CI at tt and ss_cold
+     - CASE2
+   * - C3
+     - The retained code is never tested away from the temperature and supply of its
+       calibration. A 2% drift of the alpha gain acts on the whole alpha and could move Q to
+       1.63 to 2.37.
+     - serious
+     - A bench finds the code by the search at one end of the temperature and supply range and
+       measures Q with it at the other end, both ways, at each process corner.
+     - retained bench (q_retained_warming, q_retained_cooling, 1.7 to 2.3, every corner)
+     - CASE3
+   * - C4
+     - A user who stops iref with pd_req during a search leaves the later trials without bias,
+       so they read as quiet and a wrong code is stored with no error.
+     - serious
+     - iref must run while cal_busy is high (datasheet). The benches stop iref only with the
+       controller's pd, and the wake bench raises pd_req in the middle of its power-on search.
+     - wake bench (pd_held_in_search, q_half_it, q_double_it); logic bench (pd_req during a
+       search waits for its end)
+     - CASE4

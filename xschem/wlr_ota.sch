@@ -141,7 +141,7 @@ N 440 -30 440 40 {}
 N 440 40 440 130 {}
 C {lab_wire.sym} 440 40 0 0 {name=l26 sig_type=std_logic lab=sa}
 T {w/l 12 for ic 0.1 at 1 ua,} -60 280 0 0 0.2 0.2 {}
-T {13.5 um2, between matching and lag} -60 295 0 0 0.2 0.2 {}
+T {6.75 um2, between matching and lag} -60 295 0 0 0.2 0.2 {}
 T {as n2} 130 280 0 0 0.2 0.2 {}
 T {as n2} 260 280 0 0 0.2 0.2 {}
 T {as n2} 430 280 0 0 0.2 0.2 {}
