@@ -46,7 +46,12 @@ takes 9 cycles of the 250 kHz clock:
 
 The input is muted while a search runs, and the oscillation detector (hair_cell and comparator)
 is powered only then. The code register keeps its value through power-down, so a wake-up
-needs no search. A rising cal_req while pd_req is low starts a new search.
+needs no search. A rising cal_req while pd_req is low starts a new search. A pd_req raised
+during a search takes effect when the search ends.
+
+iref must run while cal_busy is high. A reference stopped with pd_req in the middle of a search
+leaves the later trials without bias, so they read as quiet and a wrong code is stored with no
+error. The reference may stop once pd rises.
 
 .. list-table:: Search constants
    :header-rows: 1
@@ -55,14 +60,14 @@ needs no search. A rising cal_req while pd_req is low starts a new search.
      - Value
      - Meaning
    * - C_NOM
-     - 24
-     - reset code, alpha = 1.48 before trim
+     - 22
+     - reset code, alpha = 1.44 before trim, the trimmed code at tt
    * - N_B
-     - 29
-     - back-off in codes (delta alpha 0.58)
+     - 28
+     - back-off in codes (delta alpha 0.56)
    * - accepted edges
-     - 29 to 59
-     - outside, cal_err is set; below 29 the code saturates at 0, and above 59 the trimmed
+     - 28 to 58
+     - outside, cal_err is set; below 28 the code saturates at 0, and above 58 the trimmed
        I_alpha / I_T would pass 1.6, where a saturated oscillation no longer decays
    * - DAC
      - I_alpha = I_T (1.00 + 0.02 code)
@@ -87,7 +92,8 @@ Pins
      - band-pass output bp = v(bp_p) - v(bp_n) (v1 and v2), each loaded by one wlr_ota input
    * - iref
      - in
-     - reference current, 1.0 uA at 27 C, proportional to absolute temperature, into the pin
+     - reference current, 1.0 uA at 27 C, proportional to absolute temperature, into the pin;
+       it must run while cal_busy is high
    * - code5 .. code0
      - in
      - alpha code from qtrim_ctrl

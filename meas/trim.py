@@ -80,13 +80,18 @@ def header(corner_header):
     return f'* trim search\n.include "{corner_header}"\n'
 
 
+def record(code, environment, folder, name, stimulus, tran):
+    """Time and bp of one transient of the trimmed section at a fixed code."""
+    body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code)) + stimulus
+    body += f".options method=gear reltol=1e-4\n.control\nsave v(bp_p) v(bp_n)\ntran {tran}\n"
+    body += f"let bp = v(bp_p) - v(bp_n)\nset wr_singlescale\nwrdata {name}.txt bp\n.endc\n.end\n"
+    run(header(environment["header"]) + body, folder, name)
+    return load(folder / f"{name}.txt")
+
+
 def trial(code, environment, folder):
-    body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code))
-    body += "vsig sig 0 {vdd/2}\nvkick kick 0 pwl(0 0 5u 0 5.005u {vdd})\n"
-    body += ".options method=gear reltol=1e-4\n.control\nsave v(bp_p) v(bp_n)\ntran 10n 40u 0 20n\n"
-    body += "let bp = v(bp_p) - v(bp_n)\nset wr_singlescale\nwrdata trial.txt bp\n.endc\n.end\n"
-    run(header(environment["header"]) + body, folder, f"trial{code}")
-    time, bp = load(folder / "trial.txt")
+    stimulus = "vsig sig 0 {vdd/2}\nvkick kick 0 pwl(0 0 5u 0 5.005u {vdd})\n"
+    time, bp = record(code, environment, folder, f"trial{code}", stimulus, "10n 40u 0 20n")
     return grows(time, bp, 5e-6)
 
 
@@ -99,12 +104,8 @@ def search(environment, folder):
 
 
 def measure_q(code, environment, folder, step=40e-3):
-    body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code))
-    body += f"vsig sig 0 pwl(0 {{vdd/2}} 5u {{vdd/2}} 5.01u {{vdd/2 + {step}}})\nvkick kick 0 0\n"
-    body += ".options method=gear reltol=1e-4\n.control\nsave v(bp_p) v(bp_n)\ntran 10n 35u 0 20n\n"
-    body += "let bp = v(bp_p) - v(bp_n)\nset wr_singlescale\nwrdata step.txt bp\n.endc\n.end\n"
-    run(header(environment["header"]) + body, folder, "step")
-    time, bp = load(folder / "step.txt")
+    stimulus = f"vsig sig 0 pwl(0 {{vdd/2}} 5u {{vdd/2}} 5.01u {{vdd/2 + {step}}})\nvkick kick 0 0\n"
+    time, bp = record(code, environment, folder, "step", stimulus, "10n 35u 0 20n")
     return ringdown(time, bp, start=5e-6)[0]
 
 
@@ -139,12 +140,8 @@ def retained(environment, folder):
 
 
 def measure_thd(code, environment, folder, amplitude=20e-3, frequency=1e6):
-    body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code))
-    body += f"vsig sig 0 sin({{vdd/2}} {amplitude} {frequency})\nvkick kick 0 0\n"
-    body += ".options method=gear reltol=1e-4\n.control\nsave v(bp_p) v(bp_n)\ntran 5n 40u 0 5n\n"
-    body += "let bp = v(bp_p) - v(bp_n)\nset wr_singlescale\nwrdata tone.txt bp\n.endc\n.end\n"
-    run(header(environment["header"]) + body, folder, "tone")
-    time, bp = load(folder / "tone.txt")
+    stimulus = f"vsig sig 0 sin({{vdd/2}} {amplitude} {frequency})\nvkick kick 0 0\n"
+    time, bp = record(code, environment, folder, "tone", stimulus, "5n 40u 0 5n")
     return thd(time, bp, frequency, start=18e-6, periods=20)
 
 
