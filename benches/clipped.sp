@@ -1,4 +1,4 @@
-sutqtrim detector on a rail-clipped oscillation: analog top at fixed trial codes 48, 56 and 63
+sutqtrim detector on a rail-clipped oscillation: analog top at fixed trial codes 56, 60 and 63
 
 .include ../build/xschem/wlr_ota.spice
 .include ../build/xschem/bias.spice
@@ -28,7 +28,8 @@ rsig sig vin 10k
 * search pins as the logic drives them, through the kit's output buffers
 * mute rises at 10 us; settle at code 24 for two cycles of 4 us, then three trials of nine cycles:
 * quench (code 0, kick low), trial code, kick from the third cycle to the end of the trial
-* trial codes 48 (kick at 26 us), 56 (kick at 62 us), 63 (kick at 98 us)
+* trial codes 56 (kick at 26 us), 60 (kick at 62 us), 63 (kick at 98 us), at least four codes
+* above the highest edge of the corners and crossings (52), so each one clips at the rails
 vpd pd_o 0 0
 vmute mute_o 0 pwl(0 0 10u 0 {10u+edge} {vddd})
 vkick kick_o 0 pwl(0 0
@@ -44,10 +45,12 @@ vc4 c4_o 0 pwl(0 {vddd} 1u {vddd}
 + 58u 0 {58u+edge} {vddd} 90u {vddd} {90u+edge} 0
 + 94u 0 {94u+edge} {vddd})
 vc3 c3_o 0 pwl(0 {vddd} 1u {vddd}
-+ 18u {vddd} {18u+edge} 0
++ 18u {vddd} {18u+edge} 0 22u 0 {22u+edge} {vddd} 54u {vddd} {54u+edge} 0
 + 58u 0 {58u+edge} {vddd} 90u {vddd} {90u+edge} 0
 + 94u 0 {94u+edge} {vddd})
-vc2 c2_o 0 pwl(0 0 94u 0 {94u+edge} {vddd})
+vc2 c2_o 0 pwl(0 0
++ 58u 0 {58u+edge} {vddd} 90u {vddd} {90u+edge} 0
++ 94u 0 {94u+edge} {vddd})
 vc1 c1_o 0 pwl(0 0 94u 0 {94u+edge} {vddd})
 vc0 c0_o 0 pwl(0 0 94u 0 {94u+edge} {vddd})
 
@@ -80,7 +83,7 @@ tran 10n 126u 0 20n uic
 let vhalf = 0.5*v(vdd)[length(v(vdd)) - 1]
 let quiet_codes = 0
 let k = 0
-foreach code 48 56 63
+foreach code 56 60 63
   let kick = 26e-6 + 36e-6*k
   let open = kick + 12e-6
   let close = kick + 28e-6
