@@ -135,10 +135,10 @@ Pins
 Results
 -------
 
-Figures come from the schematic netlists in the signoff run of this revision (``signoff run
-signoff/sutqtrim.toml``), at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V,
-85 C). The whole-circuit figures are in README.md. No layout exists yet, so no figure is from an
-extracted netlist.
+Figures come from the schematic netlists in the signoff run of .ci/run on a clean clone of
+commit 15441c4 (``signoff run signoff/sutqtrim.toml``), at tt (1.2 V, 27 C), ss_cold (1.08 V,
+-20 C) and ff_hot (1.32 V, 85 C). The rows with their limits are in README.md. No layout exists
+yet, so no figure is from an extracted netlist.
 
 .. list-table:: Whole circuit
    :header-rows: 1
@@ -147,55 +147,65 @@ extracted netlist.
      - tt
      - ss_cold
      - ff_hot
-   * - Q before trim (code 24)
-     - 2.54
-     - 2.53
-     - 2.55
+   * - Q before trim (code 22)
+     - 2.09
+     - 2.07
+     - 2.03
    * - Q after trim
-     - 1.86
-     - 1.84
-     - 1.93
+     - 2.04
+     - 1.94
+     - 2.13
    * - trimmed code
-     - 15
-     - 16
-     - 16
+     - 22
+     - 21
+     - 24
    * - f0 after trim (kHz)
-     - 1049
-     - 920
-     - 1150
+     - 1009
+     - 831
+     - 1175
    * - Q at 0.5x and 2x I_T, retained code
-     - 1.72, 2.09
-     - 1.73, 2.03
-     - 1.65, 2.26
+     - 2.00, 2.10
+     - 1.92, 1.98
+     - 2.01, 2.27
+   * - Q with the code found at the other end of the temperature and supply range (found cold,
+       found hot)
+     - 2.03, 1.96
+     - 2.05, 1.91
+     - 2.00, 2.02
    * - gain within 1 dB after wake (us)
      - 4
+     - 3
      - 4
-     - 5
    * - bp within 1 mV after the search (us)
-     - 1.9
-     - 2.1
+     - 2.0
+     - 2.4
      - 1.7
    * - analog supply current, active (uA)
-     - 9.72
-     - 7.84
-     - 12.24
+     - 10.03
+     - 7.88
+     - 13.06
    * - analog supply current, asleep (nA)
-     - 5.8
-     - 0.7
-     - 125
+     - 6.9
+     - 0.9
+     - 149
+   * - logic pin buffers on vddd, asleep (nA)
+     - 13.8
+     - 2.3
+     - 185
    * - THD, 20 mV peak at 1 MHz (%)
-     - 0.26
+     - 0.21
+     - 0.14
      - 0.20
-     - 0.31
    * - output noise, 0.2 to 5 MHz, .noise estimate (uV rms)
-     - 1610
-     - 1380
-     - 1867
+     - 1880
+     - 1617
+     - 2237
 
-Over the ten mismatch samples at tt the trimmed Q lies between 1.79 and 1.94 (codes 10 to 18).
-The active current is the row's figure at tt only. The noise is far above the 300 uV rms
-stretch row, because the well-input cells have a linear range of 430 mV and the node
-capacitance is only 370 fF.
+Over the ten mismatch samples at tt the trimmed Q lies between 1.81 and 2.13. The active
+current is the row's figure at tt only. At the top of the accepted range (code 30, I_alpha/I_T
+of 1.6) the feedback cells draw about 0.3 uA more than at the typical code 22. The noise is far
+above the 300 uV rms stretch row, because the well-input cells have a linear range near 430 mV
+and the node capacitance is only 383 fF.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -204,23 +214,35 @@ capacitance is only 370 fF.
      - Bench
      - Value over the corners
    * - wlr_ota linear range V_L at 1 uA
+     - ota (run by hand, ``signoff sim signoff/sutqtrim.toml ota``)
+     - 421 to 470 mV (tt 436 mV)
+   * - wlr_ota DC gain, systematic offset
      - ota
-     - 390 to 495 mV (tt 432 mV)
-   * - edge of oscillation, alpha
+     - 32.0 to 33.1 dB, -3.6 to -13.8 mV
+   * - edge of oscillation, alpha, at 0.5x, 1x and 2x I_T
      - sos_ring
-     - 1.87 at 1x I_T, 1.82 at 2x I_T (tt)
+     - 1.955, 1.963, 1.971 (tt); 2.001, 1.985, 1.979 (ff_hot)
    * - follower-integrator phase margin
      - loops
-     - 84.4 to 84.8 deg
+     - 86.9 to 87.5 deg
    * - detector loop phase margin
      - loops
      - 61.2 to 62.8 deg
+   * - detector threshold at v2, 1x I_T
+     - detector
+     - 25 mV (tt, ss_cold), 30 mV (ff_hot)
    * - detector: largest ring that never trips
      - detector
      - 20 mV peak at v2
    * - detector release after the ring stops
      - detector
-     - 0.9 to 1.9 us
+     - 1.3 to 2.5 us
+   * - delay that the detector's power-up adds to a decision
+     - detector
+     - 2.0 to 4.1 us (the first kick comes 16 us after mute rises)
+   * - rail-clipped trials (codes 56, 60, 63) that read quiet
+     - clipped
+     - none; the clipped ring runs at 624 to 855 kHz
    * - alpha_dac gate-line settling, code 0 to 63
      - dac
      - 0.81 to 0.82 us
@@ -249,12 +271,12 @@ The items below stand in signoff/pending, which CI prints.
 
 - The supply rows do not count the logic itself yet. The logic runs in Verilator, and only its
   pin buffers are kit transistors, so i_active and i_powerdown wait for the routed logic netlist
-  simulated in the kit's cell transistors. Asleep at ff_hot the analog blocks draw 125 nA and the
-  pin buffers 189 nA, so the 300 nA row is likely to miss once the logic is counted.
-- The margin of Q at 0.5x I_T at ff_hot is 0.003. The mirror lag of wlr_ota grows with current
-  and moves the edge from 1.87 at 1x to 1.82 at 2x I_T.
-- The noise stretch row is missed by a factor of five.
-- The layout of sos, the real-number model, the self-checking logic bench, the OpenROAD flow of
-  qtrim_ctrl and the faults that depend on them are not built yet.
-- The runs at the crossings of the ranges (ss at 85 C, ff at -20 C and 1.08 V) have not been
-  made.
+  simulated in the kit's cell transistors. The analog share alone is 10.03 uA at tt, over the
+  10 uA row, because centring Q takes a trimmed I_alpha/I_T of 1.44, and because the bias sinks
+  of the hair cell and comparator stop only with pd, so about 1 uA feeds a detector that is
+  powered down outside a search. Asleep at ff_hot the analog blocks draw 149 nA and the pin
+  buffers 185 nA, so the 300 nA row is likely to miss until the logic and its pin cells sit
+  behind the switched rail of aon.
+- The noise stretch row is missed by a factor of five to seven.
+- aon, the layout of sos, the real-number model, the OpenROAD flow of qtrim_ctrl and the faults
+  that depend on them are not built yet. The logic bench runs around a behavioural section.

@@ -24,7 +24,7 @@ state of the test or run that covers the finding in this revision of the project
      - The trial code is applied one cycle before the kick, the kick returns low only in the
        quench, and the DAC reference is 1 uA so the line settles within 2 us at ss_cold.
      - dac bench (dac_settle_us at ss_cold); cal bench (q_after, cal_time_us)
-     - met on the schematic (0.82 us at ss_cold)
+     - met on the schematic (0.82 us at ss_cold, 0.90 us at the crossings)
    * - R2
      - The rectifying follower of the hair cell has its pole near f0 at the 25 mV threshold. With
        the loop gain needed to cross the rectifiers' dead zone the loop has 12 degrees of phase
@@ -33,7 +33,7 @@ state of the test or run that covers the finding in this revision of the project
      - A gain stage of about 8 ahead of the rectifiers, so they work at about 200 mV. The loop is
        measured at the rectifier current of a threshold-level signal.
      - loops bench (det_pm_deg); detector bench at 1 MHz
-     - met on the schematic (61 deg)
+     - met on the schematic (61.2 deg, 61.4 deg at the crossings)
    * - R3
      - The one-sided decision offset centred the trimmed alpha at 1.505. With the lower gm/I of
        an FB cell carrying 1.5 to 2 times the FI current and the drift at 0.5x and 2x I_T, alpha
@@ -42,7 +42,8 @@ state of the test or run that covers the finding in this revision of the project
      - N_B = 26. FB is two wlr_ota cells with tails tied, so each runs at the FI current density
        at the edge. Inversion coefficient 0.05 or less at 2x I_T.
      - wake bench (q_half_it, q_double_it); cal bench (q_after)
-     - met on the schematic with N_B = 29; 1.653 at 0.5x I_T and ff_hot is a thin margin
+     - met on the schematic with N_B = 28, after the mirrors of wlr_ota moved into weak
+       inversion: 1.92 to 2.27 at 0.5x and 2x I_T, q_after 1.94 to 2.13
    * - R4
      - The alpha-gain mismatch line ignored V_L mismatch. Meeting it worst-case needs 76 um2
        input devices whose gate capacitance halves f0.
@@ -50,14 +51,14 @@ state of the test or run that covers the finding in this revision of the project
      - Random terms add by RSS (alpha-gain sigma 2.5%), gate and load capacitance count in C,
        and v1 and v2 carry equal capacitance within 1%.
      - cal bench over the 10-sample mismatch set (q_cal_mismatch); model yield
-     - q_cal_mismatch met on the schematic (1.79 to 1.94); the model is not built
+     - q_cal_mismatch met on the schematic (1.81 to 2.13); the model is not built
    * - R5
      - bp is DC-coupled and carries FI2's offset. "bp below 1 mV" is then never true, and a
        2 mV baseline turns the decrement of a Q = 2 ring into Q of about 8.
      - serious
      - Q and the quiet time are measured about bp's settled mean, with a 40 mV step.
      - tests/test_meas.py (ring-down and quiet time with a DC offset); cal bench
-     - tests pass; quiet_us 1.7 to 2.1 us
+     - tests pass; quiet_us 1.7 to 2.4 us
    * - R6
      - The kit's Liberty gives 1 to 3 nA a flop at ff and 85 C, so 30 flops and 100 gates keep
        150 to 250 nA in power-down against a 100 nA share.
@@ -65,8 +66,8 @@ state of the test or run that covers the finding in this revision of the project
      - The share is split analog 100 nA and logic 150 nA, with the logic share simulated from
        the routed netlist in the kit's cell transistors at ff_hot.
      - wake bench (i_pd_na)
-     - analog share 125 nA at ff_hot after the power-down path of wlr_ota; the routed logic
-       netlist is not built, so the row is open; qtrim_ctrl has 29 flops against the 24 planned
+     - analog share 149 nA at ff_hot; the routed logic netlist is not built, so the row is
+       open; qtrim_ctrl has 29 flops against the 24 planned
    * - R7
      - A clock running in power-down costs about 8 nA a flop at 250 kHz.
      - serious
@@ -95,7 +96,7 @@ state of the test or run that covers the finding in this revision of the project
      - minor
      - Outside a search pd = pd_req combinationally; wake time counts from pd_req falling.
      - wake bench (gain_settle_us); logic bench
-     - gain_settle_us 4 to 5 us on the wake bench; the logic bench checks that pd follows
+     - gain_settle_us 3 to 4 us on the wake bench; the logic bench checks that pd follows
        pd_req without a clock edge
    * - R11
      - A saturated oscillation grows when I_alpha/I_T > 1.618, and an edge at code 50 or above
@@ -104,9 +105,9 @@ state of the test or run that covers the finding in this revision of the project
      - Pedestal 1.24, accepted edges 26 to 44 so the trimmed ratio stays at 1.6 or less, cal_err
        outside; the wake bench wakes from drifted nodes.
      - wake bench; logic bench (cal_err)
-     - pedestal 1.00 and accepted edges 29 to 59 in this revision, since the edge sits at
-       alpha = 1.87 (design notes, pedestal and back-off); the wake bench wakes from drifted nodes; the
-       logic bench checks cal_err and the saturation at both ends
+     - pedestal 1.00 and accepted edges 28 to 58 in this revision, since the edge sits near
+       alpha 1.96 (design notes, pedestal and back-off); the wake bench wakes from drifted
+       nodes; the logic bench checks cal_err and the saturation at both ends
    * - R12
      - A 3 mV tone at f0 during the power-on calibration trips trial 40 and the code comes out
        14 (Q 1.67).
@@ -120,7 +121,7 @@ state of the test or run that covers the finding in this revision of the project
      - minor
      - The expected figure is recorded; the stretch row may stay unmet.
      - noise bench (vn_uv, stretch)
-     - missed, 1380 to 1867 uV rms (the linear range is 430 mV, not 160 mV)
+     - missed, 1617 to 2237 uV rms (the linear range is 420 to 470 mV, not 160 mV)
 
 Second round: the switched logic domain
 ---------------------------------------
@@ -216,7 +217,8 @@ was run on the shortest bench that shows it, and each held, so each has a row he
        cal_err low when Q is measured. The model must do the same once built.
      - tests/test_meas.py (Q withheld on err, on done low, and on err raised before the second
        wake); cal at tt with the comparator's output tied low, run once outside CI
-     - CASE1
+     - met: the tests pass, and the run with trip tied low withheld q_after and failed
+       every cal row
    * - C2
      - A trial far above the edge clips at the rails and its frequency falls, so an integrating
        comparator could see less average rectified current than its threshold, and codes 48
@@ -226,7 +228,8 @@ was run on the shortest bench that shows it, and each held, so each has a row he
        between rectifier pulses of a clipped ring do not drop trip.
      - clipped bench (detector_clipped: codes 48, 56 and 63 on the analog top, every corner);
        codes 48 to 63 once outside CI at tt and ss_cold
-     - CASE2
+     - met at every corner and crossing; the clipped ring runs at 624 to 951 kHz, not the
+       feared 0.4 MHz
    * - C3
      - The retained code is never tested away from the temperature and supply of its
        calibration. A 2% drift of the alpha gain acts on the whole alpha and could move Q to
@@ -235,7 +238,8 @@ was run on the shortest bench that shows it, and each held, so each has a row he
      - A bench finds the code by the search at one end of the temperature and supply range and
        measures Q with it at the other end, both ways, at each process corner.
      - retained bench (q_retained_warming, q_retained_cooling, 1.7 to 2.3, every corner)
-     - CASE3
+     - met: 1.91 to 2.05 over the corners; the edge moves by one code at most between the
+       two ends
    * - C4
      - A user who stops iref with pd_req during a search leaves the later trials without bias,
        so they read as quiet and a wrong code is stored with no error.
@@ -244,4 +248,5 @@ was run on the shortest bench that shows it, and each held, so each has a row he
        controller's pd, and the wake bench raises pd_req in the middle of its power-on search.
      - wake bench (pd_held_in_search, q_half_it, q_double_it); logic bench (pd_req during a
        search waits for its end)
-     - CASE4
+     - met: pd stays below 16 uV through the search after pd_req rises, and the code
+       calibrated there gives Q 1.92 to 2.27 at 0.5x and 2x I_T

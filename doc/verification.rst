@@ -19,13 +19,20 @@ Benches
      - Figures
    * - cal
      - deck, post meas.cal
-     - whole circuit with the logic in d_cosim, from power-on
+     - whole circuit with the logic in d_cosim, from power-on; reset released at 30 us, a 40 mV
+       step in reset and another after the search
      - q_before, q_after, f0_khz, code, cal_err, cal_time_us, quiet_us, i_analog_ua
    * - wake
      - deck, post meas.wake
-     - whole circuit: calibrate, sleep with v1 and v2 drifting, wake at 1x with a 5 mV tone,
-       then at 0.5x and 2x I_T with the retained code
-     - i_pd_analog_na, gain_settle_us, q_half_it, q_double_it
+     - whole circuit: calibrate with pd_req raised in the middle of the search, sleep from the
+       end of the search with v1 and v2 drifting, wake at 1x with a 5 mV tone, then at 0.5x and
+       2x I_T with the retained code; iref stops only with the controller's pd
+     - pd_in_search_v, i_pd_analog_na, gain_settle_us, q_half_it, q_double_it
+   * - retained
+     - command meas.trim
+     - sos, bias and alpha_dac; the code found by kicked trials from the MSB at -20 C and
+       1.08 V, with Q measured at 85 C and 1.32 V, and the reverse, at each process corner
+     - q_retained_warming, q_retained_cooling, the codes at both ends
    * - loops
      - deck, post meas.phase_margin
      - each follower-integrator with the loads of its node, and the hair-cell loop at the
@@ -38,18 +45,40 @@ Benches
      - thd_pct, vn_uv
    * - logic
      - command, no corners
-     - tb/qtrim_ctrl_tb.sv in Icarus: unknown outputs from power-up on, and a self-checking bench around a behavioural
-       section (a trial above the edge trips 6 us after the kick, trip falls 1.5 us after the
-       oscillation stops); the real-number model is not built yet
+     - tb/qtrim_ctrl_tb.sv in Icarus: unknown outputs from power-up on, and a self-checking
+       bench around a behavioural section (a trial above the edge trips 6 us after the kick,
+       trip falls 1.5 us after the oscillation stops); N_B, C_NOM and the accepted edges are
+       read from the RTL; the real-number model is not built yet
      - reset_unknowns, failures
-   * - dac, biasing, detector
+   * - detector
+     - deck
+     - hair_cell and comparator on a stepped 1 MHz ring at v2 at 1x, 0.5x and 2x I_T, then two
+       runs from power-on, with a 30 mV ring and with none
+     - det_notrip_mv, det_release_us, det_ready_us, det_wake_trip_v and more
+   * - clipped
+     - deck
+     - analog top with the search pins driven as the logic drives them, trial codes 56, 60 and
+       63, each at least four codes above the highest edge, so the ring clips at the rails
+     - quiet_codes, and the trip time, swing and frequency of each code
+   * - dac, biasing
      - deck
      - block benches
-     - dac_settle_us, dac_dnl_min_lsb, bias_wake_us, det_notrip_mv, det_release_us and more
-   * - ota, sos_ring
+     - dac_settle_us, dac_dnl_min_lsb, bias_wake_us and more
+   * - sos_ring
      - deck
-     - block benches run by hand (no row uses them)
-     - ota_vl_mv, edge_alpha, q_ring and more
+     - sos alone: ring-down at alpha 1.5, and the oscillation edge at 0.5x, 1x and 2x I_T, each
+       bracketed and halved to 0.003
+     - edge_alpha_half, edge_alpha, edge_alpha_double, edge_spread, q_ring and more
+   * - ota
+     - deck
+     - wlr_ota DC transfer, run by hand and at the crossings (no row uses it)
+     - ota_vl_mv, ota_gain_db, ota_offset_mv and more
+
+The cal and wake posts withhold every Q figure, and exit non-zero, unless cal_done is high and
+cal_err low at the instant Q is measured, so a search that never found its edge fails the Q
+rows although the reset code alone might give a Q near 2. This was run once outside CI at tt
+with the comparator's output tied low: the search ended with cal_err set, the code stayed at
+the reset code, and every row of the cal bench failed.
 
 Every whole-circuit bench feeds the signal through 10 kOhm, the 250 kHz clock and the logic
 pins through 1 kOhm into the kit's cell buffers, and iref from a PTAT source with 100 MOhm of
@@ -62,12 +91,146 @@ The measurements in meas/ are tested by tests/test_meas.py on signals with known
 downs of known Q with a DC offset, envelopes, loop gains with known margins, tones with known
 harmonics) and on garbled or missing inputs, which must fail.
 
+Crossings
+---------
+
+Outside CI, the shortest bench of each block and one whole-circuit calibration were run once at
+the crossings of the specification's ranges, from crossings/sutqtrim_crossings.toml (its own
+corners and copies of the rows that apply to these benches, since the locked file brings its
+own corners). ``make crossings`` runs it. The figures below come from the schematic, in the run
+``signoff run crossings/sutqtrim_crossings.toml -j 7 --out build/crossings`` of this revision,
+and the clipped row from ``signoff sim crossings/sutqtrim_crossings.toml clipped -j 5`` after
+the bench's codes were moved (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss, 85 C, 1.08 V
+     - ff, -20 C, 1.08 V
+     - ff, 85 C, 1.08 V
+     - ss, -20 C, 1.08 V, bcs passives
+     - ff, 85 C, 1.32 V, wcs passives
+   * - q_after (1.7 to 2.3)
+     - 2.181
+     - 1.991
+     - 2.140
+     - 2.001
+     - 1.981
+   * - trimmed code, cal_err
+     - 24, 0
+     - 22, 0
+     - 25, 0
+     - 23, 0
+     - 21, 0
+   * - cal_time_us (300)
+     - 236.0
+     - 236.0
+     - 236.0
+     - 236.0
+     - 236.0
+   * - quiet_us (50)
+     - 2.07
+     - 1.94
+     - 1.74
+     - 2.22
+     - 1.81
+   * - fi_pm_deg (60)
+     - 87.4
+     - 86.8
+     - 87.2
+     - 87.1
+     - 87.3
+   * - det_pm_deg (45)
+     - 64.4
+     - 61.4
+     - 64.7
+     - 62.4
+     - 62.6
+   * - dac_settle_us (2)
+     - 0.90
+     - 0.74
+     - 0.83
+     - 0.82
+     - 0.83
+   * - dac_dnl_min_lsb (-0.5)
+     - -0.001
+     - -0.001
+     - -0.023
+     - -0.000
+     - -0.027
+   * - bias_wake_us (2)
+     - 1.00
+     - 0.79
+     - 1.00
+     - 0.81
+     - 1.00
+   * - det_notrip_mv (12)
+     - 25
+     - 16
+     - 25
+     - 16
+     - 25
+   * - det_release_us (3)
+     - 1.78
+     - 2.13
+     - 1.36
+     - 2.17
+     - 1.54
+   * - det_ready_us (16)
+     - 2.99
+     - 2.09
+     - -1.01
+     - 6.90
+     - 1.12
+   * - det_wake_trip_v (0.3)
+     - 0.0002
+     - 0.0002
+     - 0.0002
+     - 0.0001
+     - 0.0001
+   * - quiet_codes of 56, 60, 63 (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - edge_alpha, sos_ring (no limit)
+     - 1.976
+     - 1.981
+     - 2.012
+     - 2.002
+     - 1.949
+   * - ota_vl_mv (no limit)
+     - 490
+     - 387
+     - 468
+     - 421
+     - 470
+   * - i_analog_ua after calibration (no limit here)
+     - 11.79
+     - 8.49
+     - 12.79
+     - 7.94
+     - 12.91
+
+No block stopped working at a crossing. The first run gave a clipped-bench count of 1 at every
+crossing, with the bench's codes then at 48, 56 and 63. Code 48 lies at the edge after the
+mirror change of wlr_ota (the edge is near code 48 at tt and up to 52 at the crossings), so its
+ring did not clip (1.3 mV at ss, 85 C) and trip rightly stayed low. The bench now takes codes
+56, 60 and 63, at least four above the highest edge, as the case it covers intends, and counts
+none at every corner and crossing. At 0.5x I_T the detector's threshold is 16 mV at both cold
+crossings, so the quiet ring's margin (16 against 12 mV) is the narrowest there. A negative
+det_ready_us (ff, 85 C, 1.08 V) means a detector starting from power-up tripped 1 us sooner
+than a running one on the same ring.
+
 Planted faults
 --------------
 
 tests/faults/dac_bit3_seven_units.patch gives bit 3 of alpha_dac seven unit sources in place of
-eight. The dac bench then reads a smallest code step of about -1.0 LSB, and the row
-dac_monotonic (at least -0.5 LSB) fails.
+eight, a slip in the bus range of its instance in xschem/alpha_dac.sch. The dac bench then
+reads a smallest code step of about -1.0 LSB, and the row dac_monotonic (at least -0.5 LSB)
+fails.
 
 tests/faults/backoff_added.patch adds the back-off to the edge in qtrim_ctrl in place of
 subtracting it. The logic bench then counts 14 failures, and the row logic_bench fails.
@@ -75,8 +238,59 @@ subtracting it. The logic bench then counts 14 failures, and the row logic_bench
 Run time
 --------
 
-Two runs of the whole of CI (.ci/run on a clean clone, 8 cores) took 1816 s and 2024 s of wall
-time, of which the signoff run took 1748 s and 1961 s. In the first, whose processes were
-sampled, the longest single simulation was the wake bench at tt with 1174 s of CPU time, and the
-calibration runs took 400 to 540 s each. CI aims at 30 minutes and has 120, so the wake bench
-is the first to shorten.
+The whole of CI (.ci/run on a clean clone of commit 15441c4, 8 cores, empty HOME) took 850 s
+of wall time, of which the signoff run took 807 s, and 100 minutes of CPU time (the shell's
+``times`` at the end of .ci/run). Every simulation runs on one thread, so the time from a run's
+deck to its log, taken from the files' times in build/signoff/sutqtrim/spec, is close to its
+CPU time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum of the runs (s)
+     - Longest run (s)
+   * - cal
+     - 13
+     - 3371
+     - 292
+   * - wake
+     - 3
+     - 1056
+     - 380
+   * - retained
+     - 3
+     - 353
+     - 122
+   * - detector
+     - 3
+     - 290
+     - 99
+   * - sos_ring
+     - 3
+     - 278
+     - 95
+   * - thd
+     - 3
+     - 239
+     - 88
+   * - clipped
+     - 3
+     - 176
+     - 64
+   * - noise
+     - 3
+     - 158
+     - 55
+   * - dac, loops, biasing, logic
+     - 10
+     - 42
+     - 15
+
+The planted faults took a further 19 s. On two cores the same work would take about 55
+minutes. The wake deck simulates 425 us in place of 550 us, since its sleep starts where the
+search ends (pd_req rises during the search) and each later wake keeps only what its figure
+needs, and the calibration deck simulates 345 us in place of 380 us, with the reset released at
+30 us. A previous landing, with the longer decks and before the retained and clipped benches,
+took 1893 s on a clean clone.
