@@ -130,6 +130,13 @@ Start-up figure of the detector
    that power-up adds (3.0 us at that point), and the raw time is printed beside it as
    det_ready_trip_us.
 
+Clipped-ring bench at the new edge
+   After the mirror change of wlr_ota the edge moved from code 43 to near 48 (up to 52 at the
+   crossings), and the clipped bench, whose first code was 48, counted one quiet code at every
+   crossing. That code did not oscillate at all (a 1.3 mV ring at ss, 85 C and 1.08 V), so trip
+   rightly stayed low. The bench now drives codes 56, 60 and 63, at least four codes above the
+   highest edge, which clip at the rails at every corner and crossing, and counts none.
+
 Comparator threshold of 60 mV at ff_hot
    The sink diode ran at Vgs = 84 mV, below 4 kT/q, and the power-down nMOS on ihr leaked 3.4 nA,
    which nearly doubled I_th. The sink units are 0.15/20 um, power-down acts at the output NOR,

@@ -82,4 +82,6 @@ Two commands set up a fresh machine of this kind and run the work. The first bui
     make cal
     make test
 
+`make crossings` runs the block benches and one calibration at the crossings of the supply, temperature and passive ranges, outside CI (about 40 minutes of CPU time on two cores), and prints their table.
+
 `signoff` is a tool the project needs: it is the project's sign-off, and it comes with the machine together with ngspice, xschem, Verilator and Icarus Verilog. `make signoff` runs it on the whole configuration, as CI does in `.ci/run`. Its last line gives the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
