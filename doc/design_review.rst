@@ -115,7 +115,8 @@ state of the test or run that covers the finding in this revision of the project
      - A kit MOS mute at FI1's input, open while the search runs.
      - calibration with a 3 mV tone at f0, outside CI
        (``signoff sim signoff/sutqtrim.toml cal --corner tt --samples 0 --at tone=3e-3``)
-     - run once at tt: code 15 as without the tone, cal_err low
+     - run once at tt on this revision: code 22 as without the tone, cal_err low; the quiet
+       time is not measured there, since the tone stays on the input after the search
    * - R13
      - The noise estimate counted one OTA; three give about 330 uV rms for C = 1 pF.
      - minor
