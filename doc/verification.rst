@@ -97,7 +97,7 @@ Crossings
 Outside CI, the shortest bench of each block and one whole-circuit calibration were run once at
 the crossings of the specification's ranges, from crossings/sutqtrim_crossings.toml (its own
 corners and copies of the rows that apply to these benches, since the locked file brings its
-own corners). ``make crossings`` runs it. The figures below come from the schematic, in the run
+own corners). Both configurations take their benches from benches/benches.toml. ``make crossings`` runs it. The figures below come from the schematic, in the run
 ``signoff run crossings/sutqtrim_crossings.toml -j 7 --out build/crossings`` of this revision,
 and the clipped row from ``signoff sim crossings/sutqtrim_crossings.toml clipped -j 5`` after
 the bench's codes were moved (below).
