@@ -8,7 +8,7 @@ bias mirrors, ratios, supply, power-down and wake
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-xbias iref pd tail_fi1 tail_fi2 bias_dac bias_hc bias_cmp vdd vss bias
+xbias iref pd det_pd tail_fi1 tail_fi2 bias_dac bias_hc bias_cmp vdd vss bias
 
 * reference source with 50 Mohm output resistance on its own supply, off in power-down
 vref vref 0 {vdd}
@@ -17,6 +17,7 @@ rref vref iref_src 50meg
 viref iref_src iref 0
 
 vpd pd 0 dc 0 pwl(0 {vdd} 5u {vdd} {5u+tr} 0)
+vdetpd det_pd 0 0
 
 vt1 tail_fi1 0 0.5
 vt2 tail_fi2 0 0.5

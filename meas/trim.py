@@ -7,7 +7,6 @@ ring does not grow. This stands in for the detector, so these figures rest on th
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ import numpy as np
 
 from .ringdown import ringdown
 from .thd import thd
+from .whole import run
 from .waveform import MeasurementError, load, window
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,7 +37,8 @@ vref_meter iref_src iref 0
 vpd pd 0 0
 vmute mute 0 0
 {code_sources}
-xbias iref pd tail_fi1 tail_fi2 bias_dac bias_hc bias_cmp vdd 0 bias
+vdetpd det_pd 0 0
+xbias iref pd det_pd tail_fi1 tail_fi2 bias_dac bias_hc bias_cmp vdd 0 bias
 xdac code5 code4 code3 code2 code1 code0 tail_fb pd bias_dac vdd 0 alpha_dac
 xsos vin bp_p bp_n kick mute pd tail_fi1 tail_fi2 tail_fb vdd 0 sos
 xnext bp_p bp_n next_out next_tail 0 vdd vdd 0 wlr_ota
@@ -53,18 +54,6 @@ rsig sig vin 10k
 
 def code_sources(code):
     return "\n".join(f"vcode{bit} code{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(6))
-
-
-def run(deck_text, folder, name):
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    bad = [line for line in done.stdout.splitlines() if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-    if done.returncode or bad:
-        raise MeasurementError(f"ngspice failed on {deck}: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return done.stdout
 
 
 def grows(time, value, kick_at, early=(3e-6, 8e-6), late=(25e-6, 30e-6)):

@@ -6,7 +6,7 @@
 xsos vin bp_p bp_n kick mute pd tail_fi1 tail_fi2 tail_fb vdd vss sos
 
 * bias mirrors and alpha DAC
-xbias iref pd tail_fi1 tail_fi2 bias_dac bias_hc bias_cmp vdd vss bias
+xbias iref pd detector_pd tail_fi1 tail_fi2 bias_dac bias_hc bias_cmp vdd vss bias
 xdac code5 code4 code3 code2 code1 code0 tail_fb pd bias_dac vdd vss alpha_dac
 
 * oscillation detector on v2, powered only while a search runs (mute high),
