@@ -1,4 +1,7 @@
-"""Figures of the calibration bench from its record (time, bp, cal_done, code, cal_err)."""
+"""Figures of the calibration bench from its record (time, bp, cal_done, code, cal_err).
+
+With --deck it runs as a signoff command bench: the whole-circuit deck first, at the corner and
+sample of $SIGNOFF_HEADER, then the figures of its record."""
 
 import argparse
 import os
@@ -7,6 +10,7 @@ from pathlib import Path
 
 from .quiet import quiet_time
 from .ringdown import ringdown
+from . import whole
 from .waveform import MeasurementError, Withheld, calibrated, first_rise, load, report, window
 
 
@@ -29,14 +33,28 @@ def figures(path, before_step, reset_release, after_step, stop=None):
     return found
 
 
+def run_deck(deck):
+    """The whole-circuit deck in $SIGNOFF_DIR; what it printed."""
+    try:
+        header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
+    except KeyError as missing:
+        raise MeasurementError(f"{missing} is not set; --deck runs as a signoff command bench") from None
+    return whole.printed(whole.run(whole.compose(deck, header, netlist), folder, "run"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.cal")
     parser.add_argument("file", nargs="?", help="record written by the bench (default: $SIGNOFF_DIR/cal.txt)")
+    parser.add_argument("--deck", help="run this whole-circuit deck first, as a signoff command bench")
     parser.add_argument("--before-step", type=float, required=True, help="step applied in reset (s)")
     parser.add_argument("--reset-release", type=float, required=True, help="por_n release (s)")
     parser.add_argument("--after-step", type=float, required=True, help="step applied after calibration (s)")
     args = parser.parse_args(argv)
     path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "cal.txt"
+    if args.deck:
+        status = report("cal", lambda: run_deck(args.deck))
+        if status:
+            return status
     return report("cal", lambda: figures(path, args.before_step, args.reset_release, args.after_step))
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import phase_margin, quiet, ringdown, settle, thd
+from meas import phase_margin, quiet, ringdown, settle, thd, whole
 from meas.waveform import MeasurementError, load
 
 CASES = Path(__file__).parent / "cases"
@@ -391,3 +391,66 @@ def test_moved_header_without_a_line_fails(tmp_path, drop):
     corner.write_text(HEADER.replace(drop, ""))
     with pytest.raises(MeasurementError):
         moved(corner, tmp_path, "cold", -20, 1.08)
+
+
+# whole-circuit decks as command benches
+
+def deck_files(tmp_path, deck_text, header_text=".lib models.lib mos_tt\n.temp 27\n.param vdd=1.08\n.param vddd=1.08\n"):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "block.spice").write_text(".subckt block a b\nr1 a b 1k\n.ends block\n")
+    (tmp_path / "build" / "xschem").mkdir(parents=True)
+    deck = benches / "bench.sp"
+    deck.write_text(deck_text)
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return deck, header, netlist
+
+
+GOOD_DECK = """title of the bench
+.include ../build/xschem/cell.spice
+.include ../spice/block.spice
+.param vddd=1.2
+.model qtrim d_cosim simulation="$ROOT/build/cosim/qtrim_cosim.so"
+vdd vdd 0 {vdd}
+.end
+"""
+
+
+def test_whole_compose(tmp_path, monkeypatch):
+    monkeypatch.setattr(whole, "kit_cells", lambda: tmp_path / "cells.spice")
+    deck, header, netlist = deck_files(tmp_path, GOOD_DECK)
+    lines = whole.compose(deck, header, netlist, root=tmp_path).splitlines()
+    assert lines[0] == "title of the bench"
+    assert lines[1] == f'.include "{header}"' and lines[2] == f'.include "{netlist}"'
+    assert not any("build/xschem" in line for line in lines)
+    assert "r1 a b 1k" in lines
+    assert f'.model qtrim d_cosim simulation="{tmp_path}/build/cosim/qtrim_cosim.so"' in lines
+    # the corner's supply comes after the deck's own default, so it stands
+    assert lines.index(".param vddd=1.08") > lines.index(".param vddd=1.2")
+    assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("deck_text, header_text", [
+    (GOOD_DECK.replace("title of the bench\n", ""), None),
+    (GOOD_DECK.replace(".end\n", ""), None),
+    (GOOD_DECK.replace("block.spice", "missing.spice"), None),
+    (GOOD_DECK, ".lib models.lib mos_tt\n.temp 27\n"),
+])
+def test_whole_compose_fails(tmp_path, monkeypatch, deck_text, header_text):
+    monkeypatch.setattr(whole, "kit_cells", lambda: tmp_path / "cells.spice")
+    arguments = (deck_text,) if header_text is None else (deck_text, header_text)
+    deck, header, netlist = deck_files(tmp_path, *arguments)
+    with pytest.raises(MeasurementError):
+        whole.compose(deck, header, netlist, root=tmp_path)
+    with pytest.raises(MeasurementError):
+        whole.compose(deck, tmp_path / "nothing.spice", netlist, root=tmp_path)
+
+
+def test_whole_printed():
+    text = "cal_time_us = 2.3605e+02\ncode = 22\ndone_at             =  2.660462e-04\n" \
+           "current      =  -1.0e-05 from=  2.86e-04 to=  3.18e-04\ncode = 23\nnote: code = unknown\n"
+    assert whole.printed(text) == {"cal_time_us": 236.05, "code": 23.0, "done_at": 2.660462e-04}
