@@ -9,8 +9,8 @@ vss vss 0 0
 
 xdac code5 code4 code3 code2 code1 code0 out pd bias vdd vss alpha_dac
 
-* the sink stops in power-down, as the bias block's does
-ibias bias 0 dc 1u pwl(0 1u 14u 1u {14u+tr} 0)
+* the bias block's 0.8 uA reference sink, which stops in power-down
+ibias bias 0 dc 0.8u pwl(0 0.8u 14u 0.8u {14u+tr} 0)
 vout out 0 0.5
 
 * code 0 until 2 us, 63 until 8 us, 0 again, power-down from 14 us
@@ -29,7 +29,9 @@ save i(vout) v(vdd)
 * code 0 runs first and leaves vdd for the bit levels
 setplot new
 set store = $curplot
-let ibias = 1u
+* ratios are to I_T, which the bias block sets at 50/40 of this reference
+let ibias = 0.8u
+let i_t = ibias * 50 / 40
 let vhigh = 0
 let iout = vector(64)
 let code = 0
@@ -54,9 +56,9 @@ while code < 64
   let code = code + 1
 end
 
-let dac_ratio_c0 = iout[0] / ibias
-let dac_ratio_c38 = iout[38] / ibias
-let dac_ratio_c63 = iout[63] / ibias
+let dac_ratio_c0 = iout[0] / i_t
+let dac_ratio_c38 = iout[38] / i_t
+let dac_ratio_c63 = iout[63] / i_t
 let lsb = (iout[63] - iout[0]) / 63
 let dnl = vector(63)
 let k = 0
@@ -75,7 +77,7 @@ end
 * step response, settled within half an lsb of the final current
 * a 2 ns step crawls at ss_cold once the gate line sits at vdd in power-down, 10 ns does not
 tran 10n 18u
-let half_lsb = 0.01 * {$store}.ibias
+let half_lsb = 0.01 * {$store}.i_t
 meas tran i_high find i(vout) at=7.9u
 meas tran i_low find i(vout) at=13.9u
 meas tran i_pd find i(vout) at=17.9u

@@ -198,6 +198,26 @@ Supply current over the limit
    outside the search. The hair cell and the comparator are now powered down whenever mute is
    low, since they have no use outside a search, which leaves 9.7 uA at tt for the analog blocks.
 
+Supply current awake
+   With the trimmed code the analog blocks drew 10.06 uA at tt, where the plan aims at 9.5 uA
+   for the whole IP. The detector's bias sinks stopped only with pd, so the hair cell drew
+   0.87 uA and the comparator 0.20 uA while mute was low. Three changes were tried.
+
+   Gating both sinks with the detector's power-down cut the draw to 8.96 uA, but q_half_it fell
+   to 1.63 at ff_hot. With its bias gone the hair cell's servo node x sinks below v2, and the
+   pseudo-resistor between them then carries about 11 nA from v2 at ff_hot, whose conductance
+   damps the section by a fifth at 0.5x I_T. The hair cell keeps its bias, and only the
+   comparator's sink is gated (0.20 uA).
+
+   The tail and DAC references were cut from 1 uA each to 0.8 uA: 40 reference units in the
+   DAC in place of 50, and a tail diode of four fingers against five in each tail. A first
+   version ratioed the tail reference by width (0.375 um against the DAC's 0.4 um) and a 3:4
+   diode. Its DAC-to-tail ratio moved by 0.55% between 1x and 2x I_T at ff_hot, and q_double_it
+   rose from 2.268 to 2.329. The tail and DAC sinks are now the same 0.4/16 um device, which
+   gives back the drift of the 1:1 mirrors (0.3%) and q_double_it of 2.268. The analog draw is
+   9.46 uA at tt (cal bench, schematic), with bias_wake at most 1.00 us and dac_settle at most
+   0.98 us.
+
 Logic reset in co-simulation
    Verilator sees no falling edge on a por_n that is low from time zero, so the asynchronous
    reset never acted and the search state stayed at zero. The gated clock also runs while reset

@@ -12,9 +12,9 @@ T {holds the gate line
 at vdd in power-down} 720 80 0 0 0.2 0.2 {}
 T {reference and gate line} 1100 -230 0 0 0.4 0.4 {layer=4}
 T {gate line across
-175 units, estimated} 1090 80 0 0 0.2 0.2 {}
-T {reference diode, 50 units
-of 1/4 carry 1 uA} 1640 -60 0 0 0.2 0.2 {}
+165 units, estimated} 1090 80 0 0 0.2 0.2 {}
+T {reference diode, 40 units
+of 1/4 carry 0.8 uA} 1640 -60 0 0 0.2 0.2 {}
 T {pedestal} 2200 -230 0 0 0.4 0.4 {layer=4}
 T {50 units, alpha 1.00 at code 0
 puts the edge near code 43} 2440 -60 0 0 0.2 0.2 {}
@@ -604,7 +604,7 @@ C {lab_pin.sym} 740 -20 0 0 {name=l5 lab=pd_n}
 C {lab_pin.sym} 780 50 0 1 {name=l6 lab=bias}
 C {lab_pin.sym} 1140 60 0 0 {name=l7 lab=bias}
 C {sg13g2_pr/cap_cpara.sym} 1300 90 0 0 {name=CBIAS model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -20 0 0 {name=MR[49:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -20 0 0 {name=MR[39:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MPED[49:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 270 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 100 570 0 0 {name=l9 lab=vss}

@@ -18,16 +18,20 @@ wire load} -60 400 0 0 0.2 0.2 {}
 T {strong inversion near 0.63 v
 for low dibl in the mirror} 60 400 0 0 0.2 0.2 {}
 T {nmos sinks} 260 -180 0 0 0.4 0.4 {layer=4}
-T {1x, dac reference} 300 400 0 0 0.2 0.2 {}
+T {0.8x by width, dac reference
+of 40 units} 300 400 0 0 0.2 0.2 {}
 T {0.25x by length, within
 10% over corners} 500 400 0 0 0.2 0.2 {}
 T {0.1x by length} 700 400 0 0 0.2 0.2 {}
-T {1x into the tail diode} 900 400 0 0 0.2 0.2 {}
+T {0.8x into the tail diode,
+the same device as the dac
+reference, so alpha keeps
+no ratio of unlike devices} 900 400 0 0 0.2 0.2 {}
 T {tail diode and pmos tails} 1100 -180 0 0 0.4 0.4 {layer=4}
 T {gate line
 wire load} 1080 200 0 0 0.2 0.2 {}
-T {tail diode, 80 um2 for
-matching, 5 um fingers} 1200 200 0 0 0.2 0.2 {}
+T {tail diode, four 4 um fingers
+against each tail's five} 1200 200 0 0 0.2 0.2 {}
 T {copy of the diode,
 1 uA into fi1} 1400 200 0 0 0.2 0.2 {}
 T {copy of the diode,
@@ -35,14 +39,11 @@ T {copy of the diode,
 T {detector sinks} 260 480 0 0 0.4 0.4 {layer=4}
 T {det_pd inverter, 0.5 um
 long for low leakage} 100 600 0 0 0.2 0.2 {}
-T {holds bias_hc at vdd
-while the detector is off,
-so every hair-cell mirror
-stops} 440 820 0 0 0.2 0.2 {}
 T {holds bias_cmp at vdd
-while the detector is off} 660 820 0 0 0.2 0.2 {}
-T {sink switches, 0.5 um,
-a few mV at 0.25 uA} 880 720 0 0 0.2 0.2 {}
+while the detector is off,
+so the comparator stops} 660 820 0 0 0.2 0.2 {}
+T {sink switch, 0.5 um,
+a few mV at 0.1 uA} 880 720 0 0 0.2 0.2 {}
 N -160 -80 -100 -80 {lab=vdd}
 N -160 380 -100 380 {lab=vss}
 N -420 -80 -420 70 {lab=vdd}
@@ -89,7 +90,7 @@ N 560 330 560 380 {lab=vss}
 N 560 300 600 300 {lab=vss}
 N 600 300 600 380 {lab=vss}
 N 520 210 520 300 {lab=iref}
-N 560 250 560 270 {lab=hc_sink}
+N 560 250 560 270 {lab=bias_hc}
 N 520 210 720 210 {lab=iref}
 N 760 330 760 380 {lab=vss}
 N 760 300 800 300 {lab=vss}
@@ -160,16 +161,6 @@ N 260 680 280 680 {lab=det_pd}
 N 320 770 320 800 {lab=vss}
 N 360 740 360 800 {lab=vss}
 N 320 800 360 800 {lab=vss}
-N 560 590 560 560 {lab=vdd}
-N 560 620 600 620 {lab=vdd}
-N 600 620 600 560 {lab=vdd}
-N 560 560 600 560 {lab=vdd}
-N 560 740 600 740 {lab=vss}
-N 560 650 560 710 {lab=bias_hc}
-N 560 680 620 680 {lab=bias_hc}
-N 520 620 520 740 {lab=det_on}
-N 500 680 520 680 {lab=det_on}
-N 560 770 560 800 {lab=hc_sink}
 N 760 590 760 560 {lab=vdd}
 N 760 620 800 620 {lab=vdd}
 N 800 620 800 560 {lab=vdd}
@@ -206,22 +197,22 @@ C {lab_pin.sym} -40 380 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} -40 210 0 0 {name=l10 lab=iref}
 C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CIREF model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MNREF l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MNDAC l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MNDAC l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 250 0 1 {name=l11 lab=bias_dac}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 300 0 0 {name=MNHC l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 250 0 1 {name=l12 lab=hc_sink}
+C {lab_pin.sym} 560 250 0 1 {name=l12 lab=bias_hc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 300 0 0 {name=MNCMP l=110u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 250 0 1 {name=l13 lab=cmp_sink}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 300 0 0 {name=MNTAIL l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 300 0 0 {name=MNTAIL l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 250 0 1 {name=l14 lab=tail_gate}
 C {lab_pin.sym} 1100 -80 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1100 90 0 0 {name=l16 lab=tail_gate}
 C {sg13g2_pr/cap_cpara.sym} 1140 150 0 0 {name=CTAIL model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1140 180 0 0 {name=l17 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 0 0 0 {name=MPREF l=4u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 0 0 0 {name=MPT1 l=4u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 0 0 0 {name=MPREF l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 0 0 0 {name=MPT1 l=4u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 60 0 1 {name=l18 lab=tail_fi1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 0 0 0 {name=MPT2 l=4u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 0 0 0 {name=MPT2 l=4u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 60 0 1 {name=l19 lab=tail_fi2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 620 0 0 {name=MPDET l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 740 0 0 {name=MNDET l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -229,13 +220,6 @@ C {lab_pin.sym} 320 560 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 320 800 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 260 680 0 0 {name=l22 lab=det_pd}
 C {lab_pin.sym} 400 680 0 1 {name=l23 lab=det_on}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 620 0 0 {name=MPUHC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 740 0 0 {name=MSWHC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 560 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 600 740 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 620 680 0 1 {name=l26 lab=bias_hc}
-C {lab_pin.sym} 500 680 0 0 {name=l27 lab=det_on}
-C {lab_pin.sym} 560 800 0 1 {name=l28 lab=hc_sink}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 620 0 0 {name=MPUCMP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 740 0 0 {name=MSWCMP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 560 0 0 {name=l29 lab=vdd}
