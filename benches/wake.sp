@@ -56,7 +56,7 @@ tran 10n 425u 0 20n uic
 
 let bp = v(bp_p) - v(bp_n)
 set wr_singlescale
-wrdata wake.txt bp v(cal_done) v(cal_err)
+wrdata wake.txt bp v(cal_done) v(cal_err) v(pd)
 
 * the search must hold pd low although pd_req rose in its middle
 meas tran done_at when v(cal_done) = 0.5 rise = 1

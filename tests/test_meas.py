@@ -302,19 +302,25 @@ def test_cal_missing_error_column_fails(tmp_path):
     assert "q_after" not in done.stdout
 
 
-def wake_record(tmp_path, done=1.2, error=0.0, error_from=0.0):
+def wake_record(tmp_path, done=1.2, error=0.0, error_from=0.0, wake_steps=(0.02, 0.01), wake_taus=(1e-6, 0.5e-6)):
     time = uneven_time(425e-6, 100000)
     envelope = np.where(time < 300e-6, 0.0, 1 - np.exp(-(time - 300e-6) / 1.5e-6))
     bp = np.where(time < 340e-6, 0.01 * envelope * np.sin(2 * math.pi * 1e6 * time), 0)
     bp += np.where((time > 360e-6) & (time < 384e-6), ring(time, 1.8, f0=0.5e6, amplitude=0.03, offset=0, delay=360e-6), 0)
     bp += np.where(time > 405e-6, ring(time, 2.2, f0=2e6, amplitude=0.03, offset=0, delay=405e-6), 0)
+    # drift of 200 mV over the first sleep, and a decaying step at each later wake
+    asleep = ((time > 250e-6) & (time < 300e-6)) | ((time > 340e-6) & (time < 350e-6)) | ((time > 385e-6) & (time < 395e-6))
+    bp += np.where((time > 250e-6) & (time < 300e-6), 0.2 * (time - 250e-6) / 50e-6, 0)
+    for wake, stop, step, tau in zip((350e-6, 395e-6), (360e-6, 405e-6), wake_steps, wake_taus):
+        bp += np.where((time >= wake) & (time < stop), step * np.exp(-np.maximum(time - wake, 0) / tau), 0)
     done_column = np.where(time > 250e-6, done, 0.0)
     error_column = np.where(time > error_from, error, 0.0)
-    return write(tmp_path / "wake.txt", time, bp, done_column, error_column)
+    return write(tmp_path / "wake.txt", time, bp, done_column, error_column, np.where(asleep, 1.2, 0.0))
 
 
 def wake_figures(path):
-    return __import__("meas.wake", fromlist=["figures"]).figures(path, 300e-6, 340e-6, 360e-6, 384e-6, 405e-6)
+    return __import__("meas.wake", fromlist=["figures"]).figures(path, 300e-6, 340e-6, 360e-6, 384e-6, 405e-6,
+                                                                 350e-6, 395e-6)
 
 
 def test_wake_figures_known(tmp_path):
@@ -324,6 +330,21 @@ def test_wake_figures_known(tmp_path):
     assert found["f0_half_khz"] == pytest.approx(500, rel=0.01)
     assert found["f0_double_khz"] == pytest.approx(2000, rel=0.01)
     assert found["gain_settle_us"] == pytest.approx(1.5 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=1.1)
+    assert found["sleep_drift_mv"] == pytest.approx(200, rel=0.02)
+
+
+@pytest.mark.parametrize("steps, taus", [((0.02, 0.01), (1e-6, 0.5e-6)), ((0.01, 0.02), (0.5e-6, 1e-6))])
+def test_wake_transients_worst_of_both_wakes(tmp_path, steps, taus):
+    found = wake_figures(wake_record(tmp_path, wake_steps=steps, wake_taus=taus))
+    assert found["wake_step_mv"] == pytest.approx(20, rel=0.02)
+    assert found["wake_quiet_us"] == pytest.approx(math.log(20), rel=0.03)
+
+
+def test_wake_without_a_sleep_fails(tmp_path):
+    time, bp, done, error, _ = load(wake_record(tmp_path), 5)
+    path = write(tmp_path / "awake.txt", time, bp, done, error, np.zeros_like(time))
+    with pytest.raises(MeasurementError):
+        wake_figures(path)
 
 
 @pytest.mark.parametrize("done, error, error_from", [(0.0, 0.0, 0.0), (1.2, 1.2, 0.0), (1.2, 1.2, 390e-6)])
