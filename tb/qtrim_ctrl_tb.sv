@@ -1,177 +1,441 @@
 `timescale 1ns/1ps
 
-// Self-checking bench of qtrim_ctrl around a behavioural section: a trial code above the edge
-// oscillates, and trip follows a few microseconds after the kick while the analog is powered.
-// It also counts unknown outputs from power-up on (reset_unknowns).
 module qtrim_ctrl_tb;
 
-  localparam real PERIOD = 4000.0;
+  localparam realtime PERIOD = 4000.0;
 
+  // IP pins
   logic       clk = 1'b0;
   logic       por_n = 1'b0;
   logic       pd_req = 1'b0;
   logic       cal_req = 1'b0;
-  logic       trip = 1'b0;
   logic [5:0] code;
   logic       kick, mute, pd, cal_busy, cal_done, cal_err;
 
-  qtrim_ctrl dut (.*);
+  // between aon and the logic
+  logic       rail_on, logic_reset_n, done_kept, logic_pd_req;
+  logic [5:0] trial;
+  logic       busy, store, kick_in, mute_in, sleep, err;
+
+  // section
+  logic [6:0] edge_code = 7'd44;
+  logic       trip;
 
   always #(PERIOD / 2) clk = !clk;
 
-  // behavioural section and detector
-  int edge_code = 44;
-  bit oscillating;
+  qtrim_aon_model aon (.*);
 
-  always @(code or kick or pd) begin
-    oscillating = !pd && kick && code > edge_code;
-    if (!oscillating) trip <= #1500 1'b0;
-  end
+  qtrim_section_model section (.*);
 
-  always @(posedge kick)
-    if (!pd && code > edge_code) trip <= #6000 (!pd && kick && code > edge_code);
+  // the logic's pin cells sit behind the header, so every input reads unknown while the rail is off
+  logic pin_clk, pin_reset_n, pin_done_kept, pin_pd_req, pin_cal_req, pin_trip;
 
-  int failures = 0;
-  int unknowns = 0;
+  assign {pin_clk, pin_reset_n, pin_done_kept, pin_pd_req, pin_cal_req, pin_trip} =
+      rail_on ? {clk, logic_reset_n, done_kept, logic_pd_req, cal_req, trip} : 6'bx;
 
-  // reset test: no output may be unknown, from power-up on
-  function automatic bit any_unknown();
-    logic [11:0] outputs;
-    outputs = {code, kick, mute, pd, cal_busy, cal_done, cal_err};
-    return $isunknown(outputs);
-  endfunction
+  qtrim_ctrl dut (
+    .clk      (pin_clk),
+    .reset_n  (pin_reset_n),
+    .done_kept(pin_done_kept),
+    .pd_req   (pin_pd_req),
+    .cal_req  (pin_cal_req),
+    .trip     (pin_trip),
+    .trial    (trial),
+    .busy     (busy),
+    .store    (store),
+    .kick     (kick_in),
+    .mute     (mute_in),
+    .sleep    (sleep),
+    .err      (err)
+  );
 
-  always @(negedge clk)
-    if (any_unknown()) begin
-      unknowns++;
-      $display("unknown output at %t: code=%b kick=%b mute=%b pd=%b busy=%b done=%b err=%b", $time, code, kick, mute,
-               pd, cal_busy, cal_done, cal_err);
-    end
+  // failures and unknowns
+  int    failures = 0;
+  int    unknowns = 0;
+  string case_name = "power-on";
 
   task automatic check(bit condition, string what);
     if (!condition) begin
       failures++;
-      $display("failure at %t: %s (code %0d, done %b, err %b, busy %b, pd %b)", $time, what, code, cal_done,
-               cal_err, cal_busy, pd);
+      $display("failure at %t, %s: %s (code %0d, busy %b, done %b, err %b, pd %b)", $realtime, case_name, what,
+               code, cal_busy, cal_done, cal_err, pd);
     end
   endtask
 
-  task automatic wait_done(int cycles = 70);
-    repeat (cycles) begin
-      @(negedge clk);
-      if (cal_done && !cal_busy) return;
+  // the reduction gives x for any unknown bit; Icarus's $isunknown misreads concatenations
+  function automatic bit unknown(logic [31:0] value);
+    return ^value === 1'bx;
+  endfunction
+
+  // reset test: sampled between clock edges, the IP's outputs from power-up on and the
+  // logic's outputs while aon's isolation is open
+  initial begin
+    #(PERIOD / 8);
+    forever begin
+      if (unknown({code, kick, mute, pd, cal_busy, cal_done, cal_err}) ||
+          logic_reset_n && unknown({trial, busy, store, kick_in, mute_in, sleep, err})) begin
+        unknowns++;
+        if (unknowns <= 10)
+          $display("unknown at %t, %s: code %b kick %b mute %b pd %b busy %b done %b err %b, isolation %b, logic %b", $realtime,
+                   case_name, code, kick, mute, pd, cal_busy, cal_done, cal_err, logic_reset_n,
+                   {trial, busy, store, kick_in, mute_in, sleep, err});
+      end
+      #(PERIOD / 4);
     end
-    check(0, "search did not complete");
+  end
+
+  // every flop of the logic, by name: set unknown when the rail goes off, and checked
+  // when aon's isolation opens
+  string flop_names[$];
+
+  `define FLOP(name) \
+    if (lose) begin force dut.name = 'x; release dut.name; end \
+    else check(!unknown(dut.name), {`"name`", " unknown when isolation opens"}); \
+    flop_names.push_back(`"name`");
+
+  task automatic flops(bit lose);
+    flop_names.delete();
+    `FLOP(reset_meta)
+    `FLOP(ready)
+    `FLOP(request_meta)
+    `FLOP(request_sync)
+    `FLOP(request_last)
+    `FLOP(trip_meta)
+    `FLOP(trip_sync)
+    `FLOP(running)
+    `FLOP(phase)
+    `FLOP(position)
+    `FLOP(result)
+  endtask
+
+  // the pins go unknown with the rail, so the state is lost a moment later, when no edge
+  // can reach the flops; the clock gate's latch goes with them
+  always @(negedge rail_on) begin
+    #1 flops(1);
+    force dut.gate.enable_latched = 1'bx;
+    release dut.gate.enable_latched;
+    check(unknown({dut.phase, dut.ready, dut.gate.enable_latched}), "state lost with the rail");
+  end
+
+  always @(posedge logic_reset_n) flops(0);
+
+  // the gate's latch has no reset and clears in the low half of the clock
+  always @(posedge dut.ready) check(!unknown(dut.gate.enable_latched), "clock gate latch known at reset release");
+
+  // the RTL's always_ff blocks must hold no flop missing from the list above
+  function automatic bit contains(string text, string word);
+    for (int i = 0; i + word.len() <= text.len(); i++)
+      if (text.substr(i, i + word.len() - 1) == word) return 1;
+    return 0;
+  endfunction
+
+  function automatic bit is_name(byte letter);
+    return letter >= "a" && letter <= "z" || letter >= "A" && letter <= "Z" || letter >= "0" && letter <= "9" ||
+           letter == "_";
+  endfunction
+
+  // names on the left of a nonblocking assignment that ends the text
+  string rtl_names[$];
+
+  function automatic void targets(string text);
+    int last = text.len() - 1;
+    int first, start;
+
+    while (last >= 0 && text[last] == " ") last--;
+    if (last >= 0 && text[last] == "]") begin
+      while (last >= 0 && text[last] != "[") last--;
+      last--;
+    end
+    while (last >= 0 && text[last] == " ") last--;
+
+    if (last >= 0 && text[last] == "}") begin
+      first = last;
+      while (first > 0 && text[first] != "{") first--;
+      for (int i = first + 1; i < last; i++)
+        if (text[i] == "[") begin
+          while (i < last && text[i] != "]") i++;
+        end else if (is_name(text[i])) begin
+          start = i;
+          while (i + 1 < last && is_name(text[i + 1])) i++;
+          rtl_names.push_back(text.substr(start, i));
+        end
+    end else begin
+      first = last;
+      while (first > 0 && is_name(text[first - 1])) first--;
+      rtl_names.push_back(text.substr(first, last));
+    end
+  endfunction
+
+  task automatic check_flop_list(string path);
+    int    file;
+    string line;
+    bit    in_block = 0;
+
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      check(0, {"cannot read ", path});
+      return;
+    end
+
+    while ($fgets(line, file)) begin
+      for (int i = 0; i + 1 < line.len(); i++)
+        if (line[i] == "/" && line[i + 1] == "/") line = line.substr(0, i - 1);
+      if (contains(line, "always_ff")) in_block = 1;
+      else if (contains(line, "assign") || contains(line, "always_comb") || contains(line, "always_latch") ||
+               contains(line, "endmodule"))
+        in_block = 0;
+      if (in_block)
+        for (int i = 1; i < line.len(); i++)
+          if (line[i - 1] == "<" && line[i] == "=") targets(line.substr(0, i - 2));
+    end
+    $fclose(file);
+
+    check(rtl_names.size() > 0, {"no flop found in ", path});
+    for (int n = 0; n < rtl_names.size(); n++) begin
+      bit listed = 0;
+      for (int m = 0; m < flop_names.size(); m++) if (flop_names[m] == rtl_names[n]) listed = 1;
+      check(listed, {"flop ", rtl_names[n], " is not set unknown at sleep"});
+    end
+  endtask
+
+  // every search: mute high and pd low, the kick falling only in a quench, the clock gated
+  // outside it, one store of one cycle with trial and err steady around it
+  always @(negedge clk)
+    if (cal_busy) begin
+      check(mute, "mute high during a search");
+      check(!pd, "pd low during a search");
+    end
+
+  always @(negedge kick) #1 if (logic_reset_n) check(code == 0 && trial == 0, "kick falls only in a quench");
+
+  always @(posedge dut.gated_clk) if (logic_reset_n) check(dut.busy, "gated clock edge outside a search");
+
+  realtime released, busy_rose, store_rose, store_fell, steady_since;
+  int      stores;
+
+  always @(posedge logic_reset_n) released = $realtime;
+
+  always @(trial, err) steady_since = $realtime;
+
+  always @(posedge cal_busy) begin
+    busy_rose = $realtime;
+    stores = 0;
+  end
+
+  always @(posedge aon.store_isolated) begin
+    store_rose = $realtime;
+    stores++;
+    check(cal_busy, "store only in a search");
+    check(steady_since <= store_rose - PERIOD, "trial and err steady from the cycle before store");
+  end
+
+  always @(negedge aon.store_isolated) begin
+    store_fell = $realtime;
+    check(store_fell - store_rose == PERIOD, $sformatf("store lasts %0.3f cycles", (store_fell - store_rose) / PERIOD));
+  end
+
+  always @(negedge cal_busy)
+    if (logic_reset_n) begin
+      check(stores == 1, $sformatf("%0d stores in a search", stores));
+      check($realtime - store_fell == PERIOD, "busy falls one cycle after store");
+      check(steady_since <= store_rose - PERIOD || steady_since == $realtime,
+            "trial and err steady through the cycle after store");
+      check($realtime - busy_rose == 60 * PERIOD,
+            $sformatf("search took %0.2f cycles", ($realtime - busy_rose) / PERIOD));
+    end
+
+  // sequences
+  task automatic cycles(int count);
+    repeat (count) @(negedge clk);
   endtask
 
   task automatic power_on(int edge_at);
     edge_code = edge_at;
     por_n = 1'b0;
-    repeat (3) @(negedge clk);
-    check(code == dut.C_NOM, "reset loads C_NOM");
-    check(!mute && !cal_busy && !cal_done, "outputs idle in reset");
+    cycles(2);
+    check(code == dut.C_NOM && !cal_done && !cal_err && !cal_busy && !pd, "reset state of aon");
     por_n = 1'b1;
   endtask
 
-  task automatic request_search();
+  task automatic request();
     @(negedge clk) cal_req = 1'b1;
-    repeat (3) @(negedge clk);
+    cycles(3);
     cal_req = 1'b0;
   endtask
 
-  // search monitors: the analog stays on, and the kick falls only into a quench (code 0)
-  always @(negedge clk)
-    if (cal_busy) begin
-      check(mute, "mute high during a search");
-      check(!pd, "pd held low during a search");
+  // a search must start within a few cycles and end in time
+  task automatic search(string what);
+    int waited = 0;
+    while (!cal_busy && waited < 6) begin
+      @(negedge clk);
+      waited++;
     end
+    check(cal_busy, {what, ": search starts"});
+    waited = 0;
+    while (cal_busy && waited < 70) begin
+      @(negedge clk);
+      waited++;
+    end
+    check(!cal_busy, {what, ": search ends"});
+  endtask
 
-  always @(negedge kick) if (por_n) #1 check(code == 0, "kick falls only in a quench");
+  // no search in the next cycles, and the code stays as it is
+  task automatic idle(int count, logic [5:0] kept, string what);
+    repeat (count) begin
+      @(negedge clk);
+      check(!cal_busy && !mute && code == kept, {what, ": no search, code kept"});
+    end
+  endtask
 
-  int start_cycle, cycles, edges;
+  task automatic expect_code(int expected, bit error, string what);
+    check(code == expected && cal_err == error && cal_done, $sformatf("%s gives code %0d, err %b", what, expected, error));
+  endtask
+
+  int edges;
+  int outside[4] = '{20, 27, 59, 61};
 
   initial begin
     $timeformat(-6, 1, " us", 0);
 
-    // power-on search with the edge inside the accepted range
-    power_on(44);
-    start_cycle = $rtoi($time / PERIOD);
-    wait_done();
-    cycles = $rtoi($time / PERIOD) - start_cycle;
-    check(code == 44 - dut.N_B && !cal_err, "edge 44 gives its code");
-    check(cycles <= 60, $sformatf("search took %0d cycles", cycles));
-
-    // the code is held through power-down, and pd follows pd_req without a clock edge
-    @(negedge clk);
-    #100 pd_req = 1'b1;
-    #10 check(pd, "pd follows pd_req at once");
-    repeat (20) @(negedge clk);
-    check(code == 44 - dut.N_B, "code held in power-down");
-
-    // the clock is gated while no search runs
-    begin
-      edges = 0;
-      fork
-        begin : count
-          forever @(posedge dut.gated_clk) edges++;
-        end
-        repeat (10) @(negedge clk);
-      join_any
-      disable count;
-      check(edges == 0, $sformatf("gated clock ran %0d edges while idle", edges));
+    // power-on searches across the accepted edges
+    for (int at = dut.EDGE_LOW; at <= dut.EDGE_HIGH; at++) begin
+      power_on(at);
+      search($sformatf("edge %0d", at));
+      expect_code(at - dut.N_B, 0, $sformatf("edge %0d", at));
+      check(store_fell - released <= 62 * PERIOD,
+            $sformatf("store ends %0.2f cycles after reset release", (store_fell - released) / PERIOD));
     end
 
-    // cal_req while asleep starts nothing
-    request_search();
-    repeat (5) @(negedge clk);
-    check(!cal_busy && cal_done && code == 44 - dut.N_B, "cal_req ignored while pd_req is high");
-    pd_req = 1'b0;
-    #10 check(!pd, "pd falls with pd_req");
+    // the clock stays gated while idle
+    edges = 0;
+    fork
+      begin : count
+        forever @(posedge dut.gated_clk) edges++;
+      end
+      idle(10, code, "idle after a search");
+    join_any
+    disable count;
+    check(edges == 0, $sformatf("gated clock ran %0d edges while idle", edges));
 
-    // a new search clears cal_done, and pd_req raised during it waits for its end
-    edge_code = 50;
-    request_search();
-    repeat (2) @(negedge clk);
-    check(cal_busy && !cal_done, "cal_req starts a search and clears cal_done");
-    repeat (10) @(negedge clk);
+    // P5: an edge outside the accepted range sets err and keeps the previous code
+    case_name = "P5";
+    foreach (outside[i]) begin
+      power_on(outside[i]);
+      search($sformatf("edge %0d", outside[i]));
+      expect_code(dut.C_NOM, 1, $sformatf("edge %0d at power-on", outside[i]));
+    end
+    power_on(44);
+    search("edge 44");
+    foreach (outside[i]) begin
+      edge_code = outside[i];
+      request();
+      search($sformatf("edge %0d", outside[i]));
+      expect_code(44 - dut.N_B, 1, $sformatf("edge %0d after edge 44", outside[i]));
+    end
+
+    // P3: no trip at 63 after a good search keeps the good code
+    case_name = "P3";
+    power_on(50);
+    search("edge 50");
+    expect_code(50 - dut.N_B, 0, "edge 50");
+    edge_code = 7'd63;
+    request();
+    search("no trip");
+    expect_code(50 - dut.N_B, 1, "no trip after edge 50");
+    edge_code = 7'd40;
+    request();
+    search("edge 40");
+    expect_code(40 - dut.N_B, 0, "edge 40 after a failed search");
+
+    // R10: pd follows pd_req at once outside a search, and a wake runs no search
+    case_name = "R10";
+    @(posedge clk) #100 pd_req = 1'b1;
+    #10 check(pd, "pd rises with pd_req");
+    idle(5, 40 - dut.N_B, "asleep");
+    @(posedge clk) #300 pd_req = 1'b0;
+    #10 check(!pd && code == 40 - dut.N_B, "pd falls with pd_req, retained code");
+    idle(20, 40 - dut.N_B, "wake with done kept");
+
+    // P1: sleeps right after a search and again after a wake
+    case_name = "P1";
+    edge_code = 7'd36;
+    request();
+    search("edge 36");
     pd_req = 1'b1;
-    wait_done();
-    check(code == 50 - dut.N_B && !cal_err, "edge 50 gives its code");
-    @(negedge clk);
-    check(pd, "pd_req takes effect after the search");
+    #10 check(pd, "sleep after a search");
+    cycles(4);
     pd_req = 1'b0;
+    idle(10, 36 - dut.N_B, "first wake");
+    #1000 pd_req = 1'b1;
+    cycles(4);
+    #1000 pd_req = 1'b0;
+    idle(10, 36 - dut.N_B, "second wake");
 
-    // edges outside the accepted range
-    power_on(20);
-    wait_done();
-    check(code == 0 && cal_err, "edge 20 saturates at code 0 with cal_err");
+    // R9: cal_req while pd_req is high starts nothing, and pd_req waits for the end of a search
+    case_name = "R9";
+    pd_req = 1'b1;
+    cycles(2);
+    request();
+    idle(4, 36 - dut.N_B, "cal_req while asleep");
+    pd_req = 1'b0;
+    idle(6, 36 - dut.N_B, "wake after cal_req");
+    @(negedge clk) {pd_req, cal_req} = 2'b11;
+    idle(6, 36 - dut.N_B, "cal_req with pd_req");
+    check(pd, "pd high with pd_req");
+    {pd_req, cal_req} = 2'b00;
+    cycles(4);
+    edge_code = 7'd48;
+    request();
+    cycles(12);
+    pd_req = 1'b1;
+    search("pd_req in a search");
+    #10 check(pd, "sleep at the end of the search");
+    expect_code(48 - dut.N_B, 0, "edge 48");
+    idle(4, 48 - dut.N_B, "asleep after the search");
+    pd_req = 1'b0;
+    idle(4, 48 - dut.N_B, "wake");
 
-    power_on(61);
-    wait_done();
-    check(code == 61 - dut.N_B && cal_err, "edge 61 sets cal_err and loads its code");
+    // P6: cal_req held high through a sleep and wake starts nothing
+    case_name = "P6";
+    edge_code = 7'd52;
+    @(negedge clk) cal_req = 1'b1;
+    search("cal_req rising");
+    expect_code(52 - dut.N_B, 0, "edge 52");
+    pd_req = 1'b1;
+    cycles(4);
+    pd_req = 1'b0;
+    idle(10, 52 - dut.N_B, "cal_req held through a wake");
+    cal_req = 1'b0;
+    pd_req = 1'b1;
+    cycles(2);
+    cal_req = 1'b1;
+    cycles(2);
+    pd_req = 1'b0;
+    idle(10, 52 - dut.N_B, "cal_req raised while asleep");
+    cal_req = 1'b0;
+    cycles(3);
+    edge_code = 7'd42;
+    cal_req = 1'b1;
+    search("a later cal_req edge");
+    expect_code(42 - dut.N_B, 0, "edge 42");
+    cal_req = 1'b0;
 
-    // no trip at all keeps the previous code
-    power_on(44);
-    wait_done();
-    edge_code = 63;
-    request_search();
-    repeat (2) @(negedge clk);
-    wait_done();
-    check(code == 44 - dut.N_B && cal_err, "no trip keeps the previous code with cal_err");
-
-    // every edge code in range
-    for (int trial_edge = dut.EDGE_LOW; trial_edge <= dut.EDGE_HIGH; trial_edge += 5) begin
-      power_on(trial_edge);
-      wait_done();
-      check(code == trial_edge - dut.N_B && !cal_err, $sformatf("edge %0d", trial_edge));
-    end
-
-    // a second reset with the clock stopped between edges, then pd_req in reset
-    @(negedge clk);
+    // P2: por_n during a sleep clears the latch and the register, and a power-on search runs
+    case_name = "P2";
+    pd_req = 1'b1;
+    cycles(4);
+    edge_code = 7'd46;
     por_n = 1'b0;
-    #1000 check(!any_unknown() && code == dut.C_NOM, "second reset between clock edges");
-    pd_req = 1'b1;
-    #10 check(pd && !any_unknown(), "pd_req in reset");
+    cycles(2);
+    check(!pd && code == dut.C_NOM && !cal_done && !cal_err, "por_n clears the sleep latch and the register");
+    por_n = 1'b1;
+    search("power-on with pd_req high");
+    #10 check(pd, "sleep after the power-on search");
+    expect_code(46 - dut.N_B, 0, "edge 46");
+    pd_req = 1'b0;
+    idle(4, 46 - dut.N_B, "wake");
+
+    check_flop_list("rtl/qtrim_ctrl.sv");
 
     $display("reset_unknowns = %0d", unknowns);
     $display("failures = %0d", failures);
