@@ -5,7 +5,7 @@ module qtrim_clock_gate (
 );
 
 `ifdef SYNTHESIS
-  sg13g2_lgcp_1 cell (.GCLK(gated_clk), .CLK(clk), .GATE(enable));
+  sg13g2_lgcp_1 latch (.GCLK(gated_clk), .CLK(clk), .GATE(enable));
 `else
   logic enable_latched;
 

@@ -27,7 +27,7 @@ module qtrim_ctrl_tb;
 
   qtrim_section_model section (.*);
 
-  // the logic's pin cells sit behind the header, so every input reads unknown while the rail is off
+  // the logic's pin cells sit behind the header, so its inputs read unknown while the rail is off
   logic pin_clk, pin_reset_n, pin_done_kept, pin_pd_req, pin_cal_req, pin_trip;
 
   assign {pin_clk, pin_reset_n, pin_done_kept, pin_pd_req, pin_cal_req, pin_trip} =
@@ -49,7 +49,7 @@ module qtrim_ctrl_tb;
     .err      (err)
   );
 
-  // failures and unknowns
+  // failures
   int    failures = 0;
   int    unknowns = 0;
   string case_name = "power-on";
@@ -67,8 +67,7 @@ module qtrim_ctrl_tb;
     return ^value === 1'bx;
   endfunction
 
-  // reset test: sampled between clock edges, the IP's outputs from power-up on and the
-  // logic's outputs while aon's isolation is open
+  // unknowns between clock edges: the IP's outputs from power-up on, the logic's while isolation is open
   initial begin
     #(PERIOD / 8);
     forever begin
@@ -76,16 +75,15 @@ module qtrim_ctrl_tb;
           logic_reset_n && unknown({trial, busy, store, kick_in, mute_in, sleep, err})) begin
         unknowns++;
         if (unknowns <= 10)
-          $display("unknown at %t, %s: code %b kick %b mute %b pd %b busy %b done %b err %b, isolation %b, logic %b", $realtime,
-                   case_name, code, kick, mute, pd, cal_busy, cal_done, cal_err, logic_reset_n,
+          $display("unknown at %t, %s: code %b kick %b mute %b pd %b busy %b done %b err %b, isolation %b, logic %b",
+                   $realtime, case_name, code, kick, mute, pd, cal_busy, cal_done, cal_err, logic_reset_n,
                    {trial, busy, store, kick_in, mute_in, sleep, err});
       end
       #(PERIOD / 4);
     end
   end
 
-  // every flop of the logic, by name: set unknown when the rail goes off, and checked
-  // when aon's isolation opens
+  // flops of the logic, lost with the rail and checked when isolation opens
   string flop_names[$];
 
   `define FLOP(name) \
@@ -108,8 +106,8 @@ module qtrim_ctrl_tb;
     `FLOP(result)
   endtask
 
-  // the pins go unknown with the rail, so the state is lost a moment later, when no edge
-  // can reach the flops; the clock gate's latch goes with them
+  // the state is dropped 1 ns after the rail, once the pins are unknown, so that no clock
+  // edge can write a known value back; the clock gate's latch goes too
   always @(negedge rail_on) begin
     #1 flops(1);
     force dut.gate.enable_latched = 1'bx;
@@ -122,7 +120,7 @@ module qtrim_ctrl_tb;
   // the gate's latch has no reset and clears in the low half of the clock
   always @(posedge dut.ready) check(!unknown(dut.gate.enable_latched), "clock gate latch known at reset release");
 
-  // the RTL's always_ff blocks must hold no flop missing from the list above
+  // flop list against the RTL's always_ff blocks
   function automatic bit contains(string text, string word);
     for (int i = 0; i + word.len() <= text.len(); i++)
       if (text.substr(i, i + word.len() - 1) == word) return 1;
@@ -134,7 +132,7 @@ module qtrim_ctrl_tb;
            letter == "_";
   endfunction
 
-  // names on the left of a nonblocking assignment that ends the text
+  // names left of a nonblocking assignment
   string rtl_names[$];
 
   function automatic void targets(string text);
@@ -198,22 +196,52 @@ module qtrim_ctrl_tb;
     end
   endtask
 
-  // every search: mute high and pd low, the kick falling only in a quench, the clock gated
-  // outside it, one store of one cycle with trial and err steady around it
+  // search monitors
   always @(negedge clk)
     if (cal_busy) begin
       check(mute, "mute high during a search");
       check(!pd, "pd low during a search");
     end
 
+  // search schedule, cycle by cycle from the rise of busy; a trip clears the bit under
+  // trial from the second armed cycle on
+  int search_cycle = 0;
+  int step, phase;
+
+  always @(negedge clk)
+    if (cal_busy) begin
+      step  = (search_cycle - 2) / 9;
+      phase = (search_cycle - 2) % 9;
+      if (search_cycle < 2 || search_cycle == 56)
+        check(code == 0 && !kick, $sformatf("code 0 and no kick in search cycle %0d", search_cycle));
+      else if (search_cycle < 56)
+        check(phase == 0 ? code == 0 && !kick : (code[5 - step] || phase > 5) && (code & (1 << 5 - step) - 1) == 0 &&
+              kick == (phase >= 2), $sformatf("trial of bit %0d in phase %0d", 5 - step, phase));
+      else
+        check(!kick && aon.store_isolated == (search_cycle == 58),
+              $sformatf("end of search in cycle %0d", search_cycle));
+      search_cycle++;
+    end else begin
+      search_cycle = 0;
+    end
+
+  // only the power-on search may start with pd_req high
+  always @(posedge busy) if (busy === 1'b1) check(!pd_req || !done_kept, "search started with pd_req high");
+
   always @(negedge kick) #1 if (logic_reset_n) check(code == 0 && trial == 0, "kick falls only in a quench");
 
   always @(posedge dut.gated_clk) if (logic_reset_n) check(dut.busy, "gated clock edge outside a search");
 
+  // store and search length
   realtime released, busy_rose, store_rose, store_fell, steady_since;
-  int      stores;
+  int      stores, release_edges, store_edges;
 
-  always @(posedge logic_reset_n) released = $realtime;
+  always @(posedge logic_reset_n) begin
+    released = $realtime;
+    release_edges = 0;
+  end
+
+  always @(posedge clk) release_edges++;
 
   always @(trial, err) steady_since = $realtime;
 
@@ -231,6 +259,7 @@ module qtrim_ctrl_tb;
 
   always @(negedge aon.store_isolated) begin
     store_fell = $realtime;
+    store_edges = release_edges;
     check(store_fell - store_rose == PERIOD, $sformatf("store lasts %0.3f cycles", (store_fell - store_rose) / PERIOD));
   end
 
@@ -263,7 +292,7 @@ module qtrim_ctrl_tb;
     cal_req = 1'b0;
   endtask
 
-  // a search must start within a few cycles and end in time
+  // one whole search
   task automatic search(string what);
     int waited = 0;
     while (!cal_busy && waited < 6) begin
@@ -279,7 +308,7 @@ module qtrim_ctrl_tb;
     check(!cal_busy, {what, ": search ends"});
   endtask
 
-  // no search in the next cycles, and the code stays as it is
+  // no search, code kept
   task automatic idle(int count, logic [5:0] kept, string what);
     repeat (count) begin
       @(negedge clk);
@@ -288,7 +317,8 @@ module qtrim_ctrl_tb;
   endtask
 
   task automatic expect_code(int expected, bit error, string what);
-    check(code == expected && cal_err == error && cal_done, $sformatf("%s gives code %0d, err %b", what, expected, error));
+    check(code == expected && cal_err == error && cal_done,
+          $sformatf("%s gives code %0d, err %b", what, expected, error));
   endtask
 
   int edges;
@@ -302,11 +332,11 @@ module qtrim_ctrl_tb;
       power_on(at);
       search($sformatf("edge %0d", at));
       expect_code(at - dut.N_B, 0, $sformatf("edge %0d", at));
-      check(store_fell - released <= 62 * PERIOD,
-            $sformatf("store ends %0.2f cycles after reset release", (store_fell - released) / PERIOD));
+      check(store_edges == 61 && store_fell - released <= 62 * PERIOD,
+            $sformatf("store ends at clock edge %0d after reset release", store_edges));
     end
 
-    // the clock stays gated while idle
+    // gated clock while idle
     edges = 0;
     fork
       begin : count
@@ -317,7 +347,7 @@ module qtrim_ctrl_tb;
     disable count;
     check(edges == 0, $sformatf("gated clock ran %0d edges while idle", edges));
 
-    // P5: an edge outside the accepted range sets err and keeps the previous code
+    // P5: edges outside the accepted range
     case_name = "P5";
     foreach (outside[i]) begin
       power_on(outside[i]);
@@ -333,7 +363,7 @@ module qtrim_ctrl_tb;
       expect_code(44 - dut.N_B, 1, $sformatf("edge %0d after edge 44", outside[i]));
     end
 
-    // P3: no trip at 63 after a good search keeps the good code
+    // P3: no trip at 63 after a good search
     case_name = "P3";
     power_on(50);
     search("edge 50");
@@ -347,7 +377,7 @@ module qtrim_ctrl_tb;
     search("edge 40");
     expect_code(40 - dut.N_B, 0, "edge 40 after a failed search");
 
-    // R10: pd follows pd_req at once outside a search, and a wake runs no search
+    // R10: pd without a clock edge, and a wake with done kept
     case_name = "R10";
     @(posedge clk) #100 pd_req = 1'b1;
     #10 check(pd, "pd rises with pd_req");
@@ -356,7 +386,7 @@ module qtrim_ctrl_tb;
     #10 check(!pd && code == 40 - dut.N_B, "pd falls with pd_req, retained code");
     idle(20, 40 - dut.N_B, "wake with done kept");
 
-    // P1: sleeps right after a search and again after a wake
+    // P1: sleep right after a search, and again after a wake
     case_name = "P1";
     edge_code = 7'd36;
     request();
@@ -371,7 +401,7 @@ module qtrim_ctrl_tb;
     #1000 pd_req = 1'b0;
     idle(10, 36 - dut.N_B, "second wake");
 
-    // R9: cal_req while pd_req is high starts nothing, and pd_req waits for the end of a search
+    // R9: cal_req with pd_req high, and pd_req during a search
     case_name = "R9";
     pd_req = 1'b1;
     cycles(2);
@@ -384,6 +414,7 @@ module qtrim_ctrl_tb;
     check(pd, "pd high with pd_req");
     {pd_req, cal_req} = 2'b00;
     cycles(4);
+
     edge_code = 7'd48;
     request();
     cycles(12);
@@ -395,7 +426,19 @@ module qtrim_ctrl_tb;
     pd_req = 1'b0;
     idle(4, 48 - dut.N_B, "wake");
 
-    // P6: cal_req held high through a sleep and wake starts nothing
+    // a cal_req edge that reaches the logic as the search ends, with pd_req high
+    edge_code = 7'd38;
+    request();
+    cycles(12);
+    pd_req = 1'b1;
+    @(posedge aon.store_isolated) @(negedge clk) cal_req = 1'b1;
+    @(negedge cal_busy) #10 check(pd, "sleep when a cal_req edge meets the end of a search");
+    expect_code(38 - dut.N_B, 0, "edge 38");
+    idle(6, 38 - dut.N_B, "cal_req edge at the end of a search");
+    {pd_req, cal_req} = 2'b00;
+    idle(4, 38 - dut.N_B, "wake");
+
+    // P6: cal_req held high through a sleep and a wake
     case_name = "P6";
     edge_code = 7'd52;
     @(negedge clk) cal_req = 1'b1;
@@ -420,7 +463,7 @@ module qtrim_ctrl_tb;
     expect_code(42 - dut.N_B, 0, "edge 42");
     cal_req = 1'b0;
 
-    // P2: por_n during a sleep clears the latch and the register, and a power-on search runs
+    // P2: por_n during a sleep
     case_name = "P2";
     pd_req = 1'b1;
     cycles(4);
@@ -439,7 +482,7 @@ module qtrim_ctrl_tb;
 
     $display("reset_unknowns = %0d", unknowns);
     $display("failures = %0d", failures);
-    $finish;
+    $finish(0);
   end
 
 endmodule
