@@ -51,7 +51,7 @@ build/cosim/qtrim_cosim.so: $(RTL)
 		|| { tail -n 20 vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
 
-# self-checking bench of the search logic in Icarus, around a behavioural section;
+# self-checking bench of the search logic in Icarus, around behavioural models of aon and the section;
 # prints reset_unknowns and failures
 logic-bench: build/logic/bench.vvp
 	vvp -n $<

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// behavioural aon: sleep latch, header, reset hold, isolation, retained register, code mux
+// behavioural model of aon
 module qtrim_aon_model #(
   parameter logic [5:0] C_NOM     = 6'd22,
   parameter realtime    RAIL_RISE = 1000.0
@@ -41,7 +41,7 @@ module qtrim_aon_model #(
     if (!por_n || !pd_req) pd = 1'b0;
     else if (sleep_isolated) pd = 1'b1;
 
-  // header and rail detector: the rail is good a while after the header turns on,
+  // header and rail detector: the rail is good RAIL_RISE after the header turns on,
   // and fails at once when it turns off
   logic rail_good;
 
@@ -51,7 +51,7 @@ module qtrim_aon_model #(
   assign logic_reset_n = por_n && !pd && rail_good;
   assign logic_pd_req  = pd_req;
 
-  // retained register
+  // retained register, code only without err
   logic [5:0] code_kept;
   logic       err_kept;
 

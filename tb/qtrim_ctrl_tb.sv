@@ -478,6 +478,7 @@ module qtrim_ctrl_tb;
     pd_req = 1'b0;
     idle(4, 46 - dut.N_B, "wake");
 
+    case_name = "P1";
     check_flop_list("rtl/qtrim_ctrl.sv");
 
     $display("reset_unknowns = %0d", unknowns);

@@ -1,7 +1,6 @@
 `timescale 1ns/1ps
 
-// behavioural section and detector: a kick rings up while the DAC code lies above the
-// edge and the analog is powered, and trip follows the ring after the detector's delay
+// behavioural section and detector
 module qtrim_section_model #(
   parameter realtime TRIP_DELAY   = 6000.0,
   parameter realtime TRIP_RELEASE = 1500.0
@@ -13,6 +12,7 @@ module qtrim_section_model #(
   output logic       trip
 );
 
+  // a kick rings up above the edge while powered, and the quench or pd stops it
   logic ringing = 1'b0;
 
   always @(posedge kick) ringing = !pd && code > edge_code;
@@ -20,6 +20,7 @@ module qtrim_section_model #(
   always @(code, pd, edge_code)
     if (pd || code <= edge_code) ringing = 1'b0;
 
+  // inertial, so a ring shorter than the detector's delay never trips
   assign #(TRIP_DELAY, TRIP_RELEASE) trip = ringing;
 
 endmodule
