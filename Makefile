@@ -51,14 +51,15 @@ build/cosim/qtrim_cosim.so: $(RTL)
 		|| { tail -n 20 vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
 
-# self-checking bench of the search logic in Icarus, around a behavioural section;
+# self-checking bench of the search logic in Icarus, around behavioural models of aon and the section;
 # prints reset_unknowns and failures
 logic-bench: build/logic/bench.vvp
 	vvp -n $<
 
-build/logic/bench.vvp: tb/qtrim_ctrl_tb.sv rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv
+BENCH := tb/qtrim_aon_model.sv tb/qtrim_section_model.sv tb/qtrim_ctrl_tb.sv
+build/logic/bench.vvp: $(BENCH) rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s qtrim_ctrl_tb -o $@ $^
 
 clean:
 	rm -rf build
