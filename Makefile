@@ -5,8 +5,8 @@ export TMPDIR := /tmp
 CELLS := wlr_ota hair_cell comparator alpha_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim setup cal test signoff crossings logic-bench clean
-all: netlists cosim
+.PHONY: all netlists cosim flow setup cal test signoff crossings logic-bench clean
+all: netlists cosim flow
 
 # tools the project needs beside the machine's EDA set (signoff, ngspice, xschem, verilator)
 setup:
@@ -50,6 +50,14 @@ build/cosim/qtrim_cosim.so: $(RTL)
 	cd $(@D) && ngspice vlnggen -- --top-module qtrim_cosim $(abspath $(RTL)) > vlnggen.log 2>&1 \
 		|| { tail -n 20 vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
+
+# the kit's stock OpenROAD flow on the search logic, through routing and fill;
+# work and reports in build/flow, the routed netlist in the kit's pin order beside them
+FLOW_SOURCES := rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv $(wildcard flow/*)
+flow: build/flow/qtrim_ctrl.cdl
+
+build/flow/qtrim_ctrl.cdl: $(FLOW_SOURCES)
+	flow/run.sh
 
 # self-checking bench of the search logic in Icarus, around a behavioural section;
 # prints reset_unknowns and failures
