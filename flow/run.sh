@@ -9,7 +9,7 @@ work=$root/build/flow
 export TMPDIR=/tmp
 
 echo "flow: qtrim_ctrl on ihp-sg13g2, synthesis to routing and fill, slow and fast corners, 2 cores"
-echo "flow: work and results in $work, logs in $work/logs; about 3 minutes"
+echo "flow: work and results in $work, logs in $work/logs; about 2 minutes"
 start=$(date +%s)
 
 rm -rf "$work"

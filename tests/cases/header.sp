@@ -1,0 +1,7 @@
+* run at ff, 1.32 V, 85 C, res bcs, cap bcs, hbt bcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
+.option seed=1 method=gear reltol=1e-4
+.temp 85
+.param vdd=1.32
+.param vddd=1.32
