@@ -1,6 +1,4 @@
 #!/bin/sh
-# Runs the kit's stock OpenROAD flow on qtrim_ctrl into build/flow and leaves
-# the routed netlist, in the kit's pin order, in build/flow/qtrim_ctrl.cdl.
 set -e
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -20,7 +20,7 @@ MEASURED_PERIODS = 5
 SOURCE_OHMS = 1e3
 LOAD = "10f"
 
-# levels of the inputs once the supply is up: (constant high, otherwise low)
+# input levels after the supply ramp; clk and reset_n have waveforms of their own
 INPUTS = {"clk": None, "reset_n": None, "done_kept": True, "pd_req": False, "cal_req": False, "trip": False}
 SUPPLIES = {"VDD": "vddd", "VSS": "0"}
 
@@ -100,8 +100,6 @@ def deck(header, cdl, vddd, pins):
             lines.append(f"xload_{node(pin)} {node(pin)} 0 cparasitic c={LOAD}")
     lines += [
         "",
-        "* gear stops at clock edges with the time step too small on this netlist, and trap does not",
-        ".options method=trap",
         f".tran {EDGE:g} {stop:g}",
         f".meas tran idle_avg avg i(vsupply) from={start:g} to={stop:g}",
         f".meas tran busy_max max v(busy) from={start:g} to={stop:g}",
