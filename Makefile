@@ -51,14 +51,6 @@ build/cosim/qtrim_cosim.so: $(RTL)
 		|| { tail -n 20 vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
 
-# the kit's stock OpenROAD flow on the search logic, through routing and fill;
-# work and reports in build/flow, the routed netlist in the kit's pin order beside them
-FLOW_SOURCES := rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv $(wildcard flow/*)
-flow: build/flow/qtrim_ctrl.cdl
-
-build/flow/qtrim_ctrl.cdl: $(FLOW_SOURCES)
-	flow/run.sh
-
 # self-checking bench of the search logic in Icarus, around a behavioural section;
 # prints reset_unknowns and failures
 logic-bench: build/logic/bench.vvp
@@ -68,6 +60,14 @@ BENCH := tb/qtrim_aon_model.sv tb/qtrim_section_model.sv tb/qtrim_ctrl_tb.sv
 build/logic/bench.vvp: $(BENCH) rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s qtrim_ctrl_tb -o $@ $^
+
+# the kit's stock OpenROAD flow on the search logic, through routing and fill;
+# work and reports in build/flow, the routed netlist in the kit's pin order beside them
+FLOW_SOURCES := rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv $(wildcard flow/*)
+flow: build/flow/qtrim_ctrl.cdl
+
+build/flow/qtrim_ctrl.cdl: $(FLOW_SOURCES)
+	flow/run.sh
 
 clean:
 	rm -rf build
