@@ -20,6 +20,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# the free-running part of the tree switches in idle, so its buffers are the smallest
+export CTS_BUF_LIST = sg13g2_buf_1
+
 # ports are budgeted from the built tree, so timing repair runs after the SDC is read again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ROOT)/flow/post_cts.tcl
