@@ -5,8 +5,8 @@ export TMPDIR := /tmp
 CELLS := wlr_ota hair_cell comparator alpha_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim setup cal test signoff crossings logic-bench clean
-all: netlists cosim
+.PHONY: all netlists cosim flow setup cal test signoff crossings logic-bench clean
+all: netlists cosim flow
 
 # tools the project needs beside the machine's EDA set (signoff, ngspice, xschem, verilator)
 setup:
@@ -60,6 +60,14 @@ BENCH := tb/qtrim_aon_model.sv tb/qtrim_section_model.sv tb/qtrim_ctrl_tb.sv
 build/logic/bench.vvp: $(BENCH) rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s qtrim_ctrl_tb -o $@ $^
+
+# the kit's stock OpenROAD flow on the search logic, through routing and fill;
+# work and reports in build/flow, the routed netlist in the kit's pin order beside them
+FLOW_SOURCES := rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv $(wildcard flow/*)
+flow: build/flow/qtrim_ctrl.cdl
+
+build/flow/qtrim_ctrl.cdl: $(FLOW_SOURCES)
+	flow/run.sh
 
 clean:
 	rm -rf build
