@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export TMPDIR := /tmp
 
-CELLS := wlr_ota hair_cell comparator alpha_dac bias
+CELLS := wlr_ota hair_cell comparator alpha_dac bias aon
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists cosim flow setup cal test signoff crossings logic-bench clean

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .quiet import quiet_time
 from .ringdown import ringdown
-from . import whole
+from . import logic_idle, whole
 from .waveform import MeasurementError, Withheld, calibrated, first_rise, load, report, window
 
 
@@ -33,13 +33,28 @@ def figures(path, before_step, reset_release, after_step, stop=None):
     return found
 
 
-def run_deck(deck):
-    """The whole-circuit deck in $SIGNOFF_DIR; what it printed."""
+ROUTED = Path(__file__).resolve().parent.parent / "build" / "flow" / "qtrim_ctrl.cdl"
+
+
+def run_deck(deck, routed=ROUTED):
+    """The whole-circuit deck in $SIGNOFF_DIR, then at tt without mismatch the routed logic idling.
+
+    The co-simulated logic draws nothing, so the supply row adds the routed netlist's own idle
+    current from vddd. That deck costs about seven minutes of CPU, and the row holds at tt alone,
+    so it runs only there."""
     try:
         header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
     except KeyError as missing:
         raise MeasurementError(f"{missing} is not set; --deck runs as a signoff command bench") from None
-    return whole.printed(whole.run(whole.compose(deck, header, netlist), folder, "run"))
+    found = whole.printed(whole.run(whole.compose(deck, header, netlist), folder, "run"))
+    if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
+        missing = [name for name in ("i_vdd_ua", "i_vddd_pins_ua") if name not in found]
+        if missing:
+            raise MeasurementError(f"the deck printed no {missing[0]}")
+        idle = logic_idle.idle_current(header, routed, folder, logic_idle.header_vddd(header))
+        found["i_logic_idle_ua"] = idle * 1e6
+        found["i_active_ua"] = found["i_vdd_ua"] + found["i_vddd_pins_ua"] + found["i_logic_idle_ua"]
+    return found
 
 
 def main(argv=None):
