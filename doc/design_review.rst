@@ -130,8 +130,9 @@ Second round: the switched logic domain
 The plan's third revision moves the logic onto a switched rail behind an always-on cell, aon,
 because the logic's kit cells leak about 1.06 uA at ff, 1.32 V and 85 C. A second reading of
 that plan, with the built design beside it, gave the findings below. aon, the switched rail and
-the routed logic are not built in this revision, so each row names the test that will cover it,
-and the parts stand in signoff/pending (aon, flow, logic_power).
+the routed logic are built. The logic bench runs around a behavioural model of aon, the cal and
+wake benches run aon's transistors, and aon's own block bench is not built yet (signoff/pending,
+aon).
 
 .. list-table::
    :header-rows: 1
@@ -153,13 +154,14 @@ and the parts stand in signoff/pending (aon, flow, logic_power).
        outputs until the logic has released its own reset.
      - logic bench with every flop unknown at each sleep; wake bench with the pin cells on the
        switched rail
-     - not built
+     - logic bench: met (every flop forced unknown at each sleep, none unknown when
+       isolation opens); wake bench with the pin cells on vddd_sw: run
    * - P2
      - The sleep latch has no power-on state, so it can power up set and no search ever runs.
      - serious
      - por_n clears the sleep latch, reset dominant.
      - cal bench from the supply ramp at every corner; logic bench (por_n during sleep)
-     - not built
+     - logic bench (por_n during sleep): met; cal bench from the ramp: run at every corner
    * - P3
      - A latch transparent while load is high cannot keep the previous code after a failed
        search, and on a good search its enable races the data.
@@ -168,14 +170,15 @@ and the parts stand in signoff/pending (aon, flow, logic_power).
        stable, the code only on a search without error; a mux feeds the trial code while busy.
      - logic bench (a failed search after a good one keeps the good code); aon bench (store
        timing at ss_cold and ff_hot)
-     - not built
+     - logic bench: met; aon block bench: not built
    * - P4
      - The power-down budget left out the 17 kit pin cells on vddd, 189 nA at ff_hot.
      - serious
      - The pin cells sit behind the header, and pd_req and por_n enter aon through
        long-channel receivers.
      - wake bench (i_pd_na, both supplies)
-     - not built; the wake bench prints 189 nA of pin cells at ff_hot (revision 2)
+     - wake bench: the pin cells draw 0.7 nA through the off header at ff_hot, and i_pd_na
+       is 170 nA (schematic, a run of the wake bench at ff_hot)
    * - P5
      - At the top of the accepted range the feedback cells draw 0.64 uA more than at the
        typical code, and a code loaded on err is worse.
@@ -183,15 +186,14 @@ and the parts stand in signoff/pending (aon, flow, logic_power).
      - The active row is measured at the code that the calibration finds at tt; the top of the
        range is stated in the datasheet; no code is loaded on err.
      - cal bench (i_active_ua); logic bench (err keeps the code)
-     - not built; the RTL keeps the code only when the edge reads 63, and still loads the
-       code of an edge from 60 to 62 with err set
+     - logic bench (err keeps the code): met; cal bench i_active_ua at the code found at tt
    * - P6
      - The wake reset clears the cal_req edge detector, so a cal_req held high through a sleep
        starts a 236 us muted search at every wake.
      - minor
      - cal_req counts only after it has been seen low since reset.
      - logic bench (cal_req held high through a wake)
-     - not built
+     - logic bench (cal_req held high through a sleep and wake): met
 
 Third reading: calibration that never works, clipped rings, retained code, iref
 -------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ PINS = ["busy", "cal_req", "clk", "done_kept", "err", "kick", "mute", "pd_req", 
 
 
 def deck_lines(vddd=1.2):
-    text = logic_idle.deck(CASES / "header.sp", CASES / "logic_idle.cdl", vddd, PINS)
+    text = logic_idle.deck(CASES / "header.sp", CASES / "logic_idle.spice", vddd, PINS)
     return text.splitlines()
 
 
@@ -26,12 +26,12 @@ def line(lines, first_word):
 # netlist pins
 
 def test_ports_in_subckt_order():
-    assert logic_idle.ports(CASES / "logic_idle.cdl") == PINS
+    assert logic_idle.ports(CASES / "logic_idle.spice") == PINS
 
 
 def test_ports_without_reset_fails():
     with pytest.raises(MeasurementError, match="reset_n"):
-        logic_idle.ports(CASES / "logic_idle_no_reset.cdl")
+        logic_idle.ports(CASES / "logic_idle_no_reset.spice")
 
 
 def test_ports_missing_netlist_fails(tmp_path):
@@ -47,7 +47,7 @@ def test_deck_includes_header_cells_and_netlist_in_order():
     includes = [text.split('"')[1] for text in lines if text.startswith(".include")]
     assert Path(includes[0]).name == "header.sp"
     assert includes[1].endswith("sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    assert Path(includes[2]).name == "logic_idle.cdl"
+    assert Path(includes[2]).name == "logic_idle.spice"
     assert [text for text in lines if text.strip()][-1] == ".end"
 
 
