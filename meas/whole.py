@@ -1,18 +1,14 @@
 """A whole-circuit deck of benches/, run by a command bench at signoff's corner and sample."""
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
+from .logic_idle import stdcell_spice as kit_cells
 from .waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def kit_cells():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def compose(deck, header, netlist, root=ROOT):
