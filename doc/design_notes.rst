@@ -186,6 +186,11 @@ Pedestal and back-off
 Whole circuit
 -------------
 
+Quiet time after the search ends
+   With the store strobe and one more busy cycle after it, mute now falls 8 us after cal_done
+   rises, and reconnecting the input leaves bp outside 1 mV until about 10.4 us (2.0 us before),
+   in the cal bench at tt on the schematic. The limit is 50 us, so the schedule was kept.
+
 Operating point at ss_cold
    The operating point of the whole circuit with the co-simulated logic did not converge at
    ss_cold ("too many analog/event-driven solution alternations" at the trip receiver). The
