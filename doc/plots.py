@@ -1,7 +1,8 @@
-"""Writes the datasheet's plots, doc/cal_tt.png and doc/q_corners.png, from a signoff run folder."""
+"""Writes the datasheet's plots (doc/cal_tt.png, doc/q_code.png, doc/q_it.png) from a signoff run folder."""
 
 import argparse
 import csv
+import re
 from pathlib import Path
 
 import matplotlib
@@ -11,15 +12,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
-def calibration(run, target):
+def calibration(run, target, source):
     data = np.loadtxt(run / "spec" / "cal" / "tt" / "cal.txt")
     time = data[:, 0] * 1e6
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), dpi=110)
     upper.plot(time, data[:, 1] * 1e3, lw=0.6)
     upper.set_ylabel("bp (mV)")
-    upper.set_title("power-on calibration at tt, whole circuit (schematic)")
+    upper.set_title(f"power-on calibration at tt, whole circuit ({source})")
     lower.step(time, data[:, 3], where="post", lw=0.8, color="tab:red")
     lower.set_ylabel("code")
     lower.set_xlabel("time (us)")
@@ -29,28 +31,52 @@ def calibration(run, target):
     figure.savefig(target)
 
 
-def corners(run, target):
+def printed(path):
+    if not path.is_file():
+        raise SystemExit(f"{path}: no such file")
+    return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", path.read_text())}
+
+
+def q_code(run, target, source):
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
+    for corner in CORNERS:
+        found = printed(run / "spec" / "qcode" / corner / "command.log")
+        codes = sorted(int(name.split("_")[-1]) for name in found if name.startswith("q_code_"))
+        if not codes:
+            raise SystemExit(f"the qcode run at {corner} printed no q_code figure")
+        axes.plot(codes, [found[f"q_code_{code}"] for code in codes], "o-", ms=3, label=corner)
+    axes.axhspan(1.7, 2.3, color="green", alpha=0.08)
+    axes.set_xlabel("alpha code")
+    axes.set_ylabel("Q")
+    axes.set_title(f"Q of the section against code, sos with bias and alpha_dac ({source})")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def q_current(run, target, source):
     rows = {}
     with open(run / "spec" / "values.csv") as stream:
         for row in csv.DictReader(stream):
-            rows.setdefault(row["row"], []).append((row["where"], float(row["value"])))
-    groups = [("q_cal", "1x I_T"), ("q_half_it", "0.5x I_T"), ("q_double_it", "2x I_T")]
-    names = ["tt", "ss_cold", "ff_hot"]
+            rows.setdefault(row["row"], {})[row["where"]] = float(row["value"])
+    scales = [(0.5, "q_half_it"), (1.0, "q_cal"), (2.0, "q_double_it")]
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
-    width = 0.25
-    for index, (row, label) in enumerate(groups):
-        values = [next((value for where, value in rows.get(row, []) if where == name), np.nan) for name in names]
-        axes.bar(np.arange(3) + (index - 1) * width, values, width, label=label)
-    samples = [value for where, value in rows.get("q_cal_mismatch", [])]
+    for corner in CORNERS:
+        values = [rows.get(row, {}).get(corner, np.nan) for _, row in scales]
+        axes.plot([scale for scale, _ in scales], values, "o-", ms=4, label=corner)
+    samples = list(rows.get("q_cal_mismatch", {}).values())
     if samples:
-        axes.plot(np.full(len(samples), -0.35), samples, "k.", ms=4, label="tt mismatch samples")
-    axes.axhspan(1.7, 2.3, color="green", alpha=0.08)
-    axes.set_xticks(range(3), names)
-    axes.set_ylim(1.4, 2.6)
-    axes.set_ylabel("Q after trim")
-    axes.set_title("trimmed Q, whole circuit (schematic)")
-    axes.legend(fontsize=7, loc="upper left")
-    axes.grid(alpha=0.3, axis="y")
+        axes.plot(np.full(len(samples), 1.0), samples, "k.", ms=3, label="tt mismatch samples")
+    axes.axhspan(1.65, 2.35, color="green", alpha=0.08)
+    axes.set_xscale("log")
+    axes.set_xticks([0.5, 1, 2], ["0.5x", "1x", "2x"])
+    axes.set_ylim(1.5, 2.5)
+    axes.set_xlabel("I_T, relative to the calibration")
+    axes.set_ylabel("Q")
+    axes.set_title(f"Q against I_T at the retained code, whole circuit ({source})")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)
 
@@ -58,10 +84,12 @@ def corners(run, target):
 def main():
     parser = argparse.ArgumentParser(prog="python3 doc/plots.py")
     parser.add_argument("run", nargs="?", default="build/signoff/sutqtrim", help="signoff run folder")
+    parser.add_argument("--source", default="extracted core", help="netlist named in the titles")
     args = parser.parse_args()
     run = Path(args.run)
-    calibration(run, HERE / "cal_tt.png")
-    corners(run, HERE / "q_corners.png")
+    calibration(run, HERE / "cal_tt.png", args.source)
+    q_code(run, HERE / "q_code.png", args.source)
+    q_current(run, HERE / "q_it.png", args.source)
 
 
 if __name__ == "__main__":

@@ -128,6 +128,15 @@ def retained(environment, folder):
     return found
 
 
+# the trimmed codes of every corner up to the top of the accepted range; below code 16 the
+# ring of a 40 mV step has too few peaks above 1 mV for a decrement
+SWEEP = (16, 18, 20, 22, 24, 26, 28, 30)
+
+
+def q_against_code(environment, folder, codes=SWEEP):
+    return {f"q_code_{code}": measure_q(code, environment, folder) for code in codes}
+
+
 def measure_thd(code, environment, folder, amplitude=20e-3, frequency=1e6):
     stimulus = f"vsig sig 0 sin({{vdd/2}} {amplitude} {frequency})\nvkick kick 0 0\n"
     time, bp = record(code, environment, folder, "tone", stimulus, "5n 40u 0 5n")
@@ -147,7 +156,7 @@ def measure_noise(code, environment, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.trim")
-    parser.add_argument("figure", choices=["thd", "noise", "retained"])
+    parser.add_argument("figure", choices=["thd", "noise", "retained", "qcode"])
     args = parser.parse_args(argv)
     try:
         environment = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir")}
@@ -159,6 +168,10 @@ def main(argv=None):
         if args.figure == "retained":
             print("note: codes from the filter's own growth, standing in for the detector")
             for name, value in retained(environment, folder).items():
+                print(f"{name} = {value:.6g}")
+            return 0
+        if args.figure == "qcode":
+            for name, value in q_against_code(environment, folder).items():
                 print(f"{name} = {value:.6g}")
             return 0
         edge, code = search(environment, folder)
