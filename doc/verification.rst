@@ -18,16 +18,30 @@ Benches
      - Circuit
      - Figures
    * - cal
-     - deck, post meas.cal
-     - whole circuit with the logic in d_cosim, from power-on; reset released at 30 us, a 40 mV
-       step in reset and another after the search
-     - q_before, q_after, f0_khz, code, cal_err, cal_time_us, quiet_us, i_analog_ua
+     - command meas.cal
+     - whole circuit (analog top, aon, the logic in d_cosim and its kit pin cells on vddd_sw),
+       from power-on; reset released at 30 us, a 40 mV step in reset and another after the
+       search; then, at tt without mismatch, the routed logic in the kit's cell transistors,
+       idle with its clock gate closed and the clock running (meas.logic_idle)
+     - q_before, q_after, f0_khz, code, cal_err, cal_time_us, quiet_us, i_vdd_ua,
+       i_vddd_pins_ua, i_logic_idle_ua, i_active_ua
    * - wake
      - deck, post meas.wake
      - whole circuit: calibrate with pd_req raised in the middle of the search, sleep from the
        end of the search with v1 and v2 drifting, wake at 1x with a 5 mV tone, then at 0.5x and
-       2x I_T with the retained code; iref stops only with the controller's pd
-     - pd_in_search_v, i_pd_analog_na, gain_settle_us, q_half_it, q_double_it
+       2x I_T with the retained code; iref stops only with pd; the logic's pin cells sit behind
+       the header, so vdd and vddd asleep hold all that the IP draws
+     - pd_in_search_v, i_pd_vdd_na, i_pd_vddd_na, i_pd_na, gain_settle_us, sleep_drift_mv,
+       wake_step_mv, wake_quiet_us, q_half_it, q_double_it
+   * - active
+     - deck
+     - analog top awake and idle at code 22 (the code found at tt) and code 30 (the top of the
+       range that an accepted edge leaves), pins driven through the kit's buffers
+     - i_code22_ua, i_code30_ua, i_code_top_extra_ua
+   * - qcode
+     - command meas.trim
+     - sos, bias and alpha_dac; Q from the ring-down of a 40 mV step at codes 16 to 30
+     - q_code_16 to q_code_30
    * - retained
      - command meas.trim
      - sos, bias and alpha_dac; the code found by kicked trials from the MSB at -20 C and
@@ -50,6 +64,12 @@ Benches
        trip falls 1.5 us after the oscillation stops); N_B, C_NOM and the accepted edges are
        read from the RTL; the real-number model is not built yet
      - reset_unknowns, failures
+   * - flow
+     - command meas.flow, no corners
+     - the kit's stock OpenROAD flow on qtrim_ctrl (flow/run.sh, ``make flow``), slow and fast
+       Liberty, 5% derate, 250 kHz clock, fill without decaps; its own reports are read, and a
+       missing or unread report fails
+     - route_violations, setup_slack_ns, hold_slack_ns
    * - detector
      - deck
      - hair_cell and comparator on a stepped 1 MHz ring at v2 at 1x, 0.5x and 2x I_T, then two
@@ -84,8 +104,10 @@ Every whole-circuit bench feeds the signal through 10 kOhm, the 250 kHz clock an
 pins through 1 kOhm into the kit's cell buffers, and iref from a PTAT source with 100 MOhm of
 output resistance on its own supply. bp_p and bp_n are loaded by the input of a next-stage
 wlr_ota on its own supply. The logic runs in Verilator inside ngspice, and its pins reach the
-analog blocks through the kit's standard-cell buffers, so the supply figures of these benches
-hold the analog blocks and the logic's pin buffers but not the logic itself.
+analog blocks through the kit's standard-cell buffers on vddd_sw. The co-simulated logic draws
+no current, so the cal bench adds the idle current of the routed netlist (build/flow, in the
+kit's cell transistors) from a short deck of its own at the same corner. The routed netlist
+inside the long decks made them about ten times slower in a trial run, so it stays out of them.
 
 The measurements in meas/ are tested by tests/test_meas.py on signals with known answers (ring
 downs of known Q with a DC offset, envelopes, loop gains with known margins, tones with known
