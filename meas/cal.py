@@ -6,6 +6,7 @@ sample of $SIGNOFF_HEADER, then the figures of its record."""
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .quiet import quiet_time
@@ -37,23 +38,26 @@ ROUTED = Path(__file__).resolve().parent.parent / "build" / "flow" / "qtrim_ctrl
 
 
 def run_deck(deck, routed=ROUTED):
-    """The whole-circuit deck in $SIGNOFF_DIR, then at tt without mismatch the routed logic idling.
+    """The whole-circuit deck in $SIGNOFF_DIR, and at tt without mismatch the routed logic idling.
 
     The co-simulated logic draws nothing, so the supply row adds the routed netlist's own idle
     current from vddd. That deck costs about seven minutes of CPU, and the row holds at tt alone,
-    so it runs only there."""
+    so it runs only there, beside the whole-circuit deck so that the bench ends no later than it."""
     try:
         header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
     except KeyError as missing:
         raise MeasurementError(f"{missing} is not set; --deck runs as a signoff command bench") from None
-    found = whole.printed(whole.run(whole.compose(deck, header, netlist), folder, "run"))
-    if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
-        missing = [name for name in ("i_vdd_ua", "i_vddd_pins_ua") if name not in found]
-        if missing:
-            raise MeasurementError(f"the deck printed no {missing[0]}")
-        idle = logic_idle.idle_current(header, routed, folder, logic_idle.header_vddd(header))
-        found["i_logic_idle_ua"] = idle * 1e6
-        found["i_active_ua"] = found["i_vdd_ua"] + found["i_vddd_pins_ua"] + found["i_logic_idle_ua"]
+    text = whole.compose(deck, header, netlist)
+    if os.environ.get("SIGNOFF_CORNER") != "tt" or os.environ.get("SIGNOFF_SEED"):
+        return whole.printed(whole.run(text, folder, "run"))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        idle = pool.submit(logic_idle.idle_current, header, routed, folder, logic_idle.header_vddd(header))
+        found = whole.printed(whole.run(text, folder, "run"))
+        found["i_logic_idle_ua"] = idle.result() * 1e6
+    missing = [name for name in ("i_vdd_ua", "i_vddd_pins_ua") if name not in found]
+    if missing:
+        raise MeasurementError(f"the deck printed no {missing[0]}")
+    found["i_active_ua"] = found["i_vdd_ua"] + found["i_vddd_pins_ua"] + found["i_logic_idle_ua"]
     return found
 
 
