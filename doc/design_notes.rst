@@ -261,3 +261,12 @@ Time step at the power-on ramp
    At ss_cold the aon bench stopped with a time step too small on por_n 0.3 us into the supply
    ramp, with its 1 kOhm source and no other load. A 20 fF pin wire on por_n and pd_req and a
    largest step of 20 ns let it run. Larger steps or maxord=2 failed in the same place.
+
+Reset released on a rising rail
+   The rail detector of the reset hold, a pMOS of 0.6/0.5 um on vddd_sw against an nMOS of
+   0.15/4 um, trips while vddd_sw is still well below vdd, and it can't trip above vdd less a
+   pMOS threshold. logic_reset_n rose 6 to 13 ns after pd_req fell, with vddd_sw at 89% of
+   vddd at tt and 79% at ff_hot. A cap_cmim of 8/8 um (about 100 fF) on reset_hold now slows
+   the detector's pull-down, so the release comes 21 ns (tt) and 27 ns (ff_hot) after pd_req
+   falls, with the rail at 98% and 95% of vddd. The isolation opens with the release, so it
+   is delayed by the same time.
