@@ -21,8 +21,8 @@ xdut por_n pd_req vddd vddd_sw logic_reset_n done_kept logic_pd_req trial5 trial
 + busy store kick_in mute_in sleep err code5 code4 code3 code2 code1 code0 kick mute pd cal_busy cal_done cal_err
 + vdd 0 aon
 
-* the routed logic's own rail: it draws 1.3 pF of charge on a 0 to 1.2 V ramp at tt (its netlist in
-* the kit's cells), which the pin cells alone lack
+* the routed logic's own cells on the rail, which take the charge of 1.3 pF on a 0 to 1.2 V ramp
+* at tt (its netlist in the kit's cells); without them the rail droops by 40% at ff_hot
 xrail vddd_sw 0 cparasitic c=1.3p
 
 * the logic's receivers of aon's outputs

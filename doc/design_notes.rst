@@ -253,14 +253,15 @@ Droop of the switched rail
    1.32 to 0.77 V at ff_hot through the rail switch, and in a store whose trial code flipped as
    the strobe fell one bit took the new code. The routed logic's own cells hold 1.3 pF on the
    rail (the charge of its netlist on a 0 to 1.2 V ramp at tt), which the aon bench now places
-   on vddd_sw. The rail then stays above 91% of vddd and every store reads back correctly. The
+   on vddd_sw. The rail then stays above 90% of vddd and every store reads back correctly. The
    write still ends two gate delays after the strobe, so the register depends on that
    capacitance, or on the logic's hold cycle, for its hold margin.
 
 Time step at the power-on ramp
    At ss_cold the aon bench stopped with a time step too small on por_n 0.3 us into the supply
    ramp, with its 1 kOhm source and no other load. A 20 fF pin wire on por_n and pd_req and a
-   largest step of 20 ns let it run. Larger steps or maxord=2 failed in the same place.
+   largest step of 20 ns let it run. Largest steps of 50 and 100 ns failed in the same place,
+   with gear or trap integration.
 
 Reset released on a rising rail
    The rail detector of the reset hold, a pMOS of 0.6/0.5 um on vddd_sw against an nMOS of
