@@ -41,4 +41,8 @@ xout_mute mute mute_o vddd_sw 0 sg13g2_buf_1
 xout_sleep sleep sleep_o vddd_sw 0 sg13g2_buf_1
 xout_err err err_o vddd_sw 0 sg13g2_buf_1
 
+* the routed logic's own cells on the rail, which take the charge of 1.3 pF on a 0 to 1.2 V ramp
+* at tt (its netlist in the kit's cells), as in the aon bench
+xrail vddd_sw 0 cparasitic c=1.3p
+
 .ends digital_io
