@@ -51,12 +51,12 @@ build/cosim/qtrim_cosim.so: $(RTL)
 		|| { tail -n 20 vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
 
-# self-checking bench of the search logic in Icarus, around behavioural models of aon and the section;
+# self-checking bench of the search logic in Icarus, around the real-number model of the section and a behavioural aon;
 # prints reset_unknowns and failures
 logic-bench: build/logic/bench.vvp
 	vvp -n $<
 
-BENCH := tb/qtrim_aon_model.sv tb/qtrim_section_model.sv tb/qtrim_ctrl_tb.sv
+BENCH := model/qtrim_aon_model.sv model/qtrim_section.sv tb/qtrim_ctrl_tb.sv
 build/logic/bench.vvp: $(BENCH) rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s qtrim_ctrl_tb -o $@ $^

@@ -20,12 +20,21 @@ module qtrim_ctrl_tb;
   // section
   logic [6:0] edge_code = 7'd44;
   logic       trip;
+  real        vin = 0.0;
+  real        v1, v2;
 
   always #(PERIOD / 2) clk = !clk;
 
   qtrim_aon_model aon (.*);
 
-  qtrim_section_model section (.*);
+  qtrim_section section (.*);
+
+  // the model's edge is put 0.4 LSB below edge_code: a trial there grows too slowly to trip
+  // inside the window, and one code above it trips (the tt model trips 0.9 to 1.9 LSB above its edge)
+  always @(edge_code) begin
+    section.edge_alpha = section.alpha_pedestal + section.alpha_lsb * (edge_code - 0.4);
+    section.derive();
+  end
 
   // the logic's pin cells sit behind the header, so its inputs read unknown while the rail is off
   logic pin_clk, pin_reset_n, pin_done_kept, pin_pd_req, pin_cal_req, pin_trip;
