@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CELLS := wlr_ota hair_cell comparator alpha_dac bias aon
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim flow setup cal test signoff crossings logic-bench clean
+.PHONY: all netlists cosim flow setup cal test signoff crossings logic-bench yield clean
 all: netlists cosim flow
 
 # tools the project needs beside the machine's EDA set (signoff, ngspice, xschem, verilator)
@@ -50,6 +50,18 @@ build/cosim/qtrim_cosim.so: $(RTL)
 	cd $(@D) && ngspice vlnggen -- --top-module qtrim_cosim $(abspath $(RTL)) > vlnggen.log 2>&1 \
 		|| { tail -n 20 vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
+
+# calibration yield of the real-number model over 1000 fixed-seed mismatch draws at tt, outside CI;
+# the model bench at tt gives the nominal parameters and ten mismatch samples of the block
+# benches give the spreads, about 25 minutes on two cores; the result is left in build/yield/result.txt
+YIELD_BENCHES := ota sos_ring detector
+yield: setup all
+	rm -rf build/yield && mkdir -p build/yield
+	signoff sim signoff/sutqtrim.toml model --corner tt --samples 0 -j 1 --out build/signoff/model_tt
+	for bench in $(YIELD_BENCHES); do \
+		signoff sim signoff/sutqtrim.toml $$bench --corner tt --samples 10 -j 2 --out build/yield/$$bench > build/yield/$$bench.log || exit 1; \
+	done
+	python3 -m meas.model_yield build/yield --draws 1000 --seed 1
 
 # self-checking bench of the search logic in Icarus, around the real-number model of the section and a behavioural aon;
 # prints reset_unknowns and failures

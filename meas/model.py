@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cal, whole
-from .waveform import MeasurementError, Withheld
+from .waveform import MeasurementError, Withheld, level_at, load
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -66,7 +66,6 @@ def parameters(found, scale=1.0):
         raise MeasurementError("detector trip and release times must be positive")
 
     table = [
-        ("scale", scale, "run"),
         ("tail_ua", alpha["tail_ua"], "model_alpha"),
         ("alpha_pedestal", alpha["alpha_pedestal"], "model_alpha"),
         ("alpha_lsb", alpha["alpha_lsb"], "model_alpha"),
@@ -145,7 +144,8 @@ def block_runs(header, netlist, folder):
 def transistor_q(header, netlist, folder):
     whole.run(whole.compose(ROOT / "benches/cal.sp", header, netlist), folder, "cal")
     figures = cal.figures(folder / "cal.txt", BEFORE_STEP, RESET_RELEASE, AFTER_STEP)
-    return {"q_transistor": figures["q_after"]}
+    time, _, _, code, _ = load(folder / "cal.txt", 5)
+    return {"code_transistor": round(level_at(time, code, AFTER_STEP)), "q_transistor": figures["q_after"]}
 
 
 def compare():

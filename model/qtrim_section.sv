@@ -13,24 +13,25 @@ module qtrim_section (
   output logic       trip
 );
 
-  // defaults are the tt figures of the model bench's block runs (model_tt):
-  // ota for V_L, sos_ring for f0, edge and kick, model_alpha for alpha and I_T, detector for the detector
+  // defaults are the parameters that the model bench printed at tt (signoff sim signoff/sutqtrim.toml
+  // model --corner tt): V_L from ota, node capacitance, edge and kick from sos_ring, alpha and I_T
+  // from model_alpha, threshold, integration and release from detector
   real step_ns        = 5.0;
   real scale          = 1.0;
   real tail_ua        = 1.02388;
-  real vl_half_mv     = 415.80;
-  real vl_mv          = 435.65;
-  real vl_double_mv   = 461.73;
-  real vl_triple_mv   = 481.80;
-  real node_ff        = 376.8;
+  real vl_half_mv     = 415.797;
+  real vl_mv          = 435.647;
+  real vl_double_mv   = 461.734;
+  real vl_triple_mv   = 481.801;
+  real node_ff        = 376.784;
   real c2_ratio       = 1.0;
   real vl2_ratio      = 1.0;
   real alpha_pedestal = 1.00015;
   real alpha_lsb      = 0.0200004;
-  real edge_alpha     = 1.9626;
-  real kick_mv        = 7.5634;
-  real threshold_mv   = 22.361;
-  real integrate_us   = 1.1982;
+  real edge_alpha     = 1.96261;
+  real kick_mv        = 7.56345;
+  real threshold_mv   = 22.3607;
+  real integrate_us   = 1.19824;
   real release_us     = 1.8679;
   real rail_v         = 0.6;
 
