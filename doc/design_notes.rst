@@ -244,3 +244,21 @@ Supply symbols in the drawn schematics
    which would join the separate bench supplies of the whole-circuit decks (the reference source
    and the next stage). Supplies are drawn as labels on rails, and no cell netlist has a .GLOBAL
    line.
+
+Real-number model
+-----------------
+
+Linear range of the feedback pair
+   With one linear range for every transconductor and the edge of sos_ring as the only
+   correction, the model's Q at alpha 1.5 is 1/(1.963 - 1.5) = 2.16, where sos_ring reads 2.43
+   at tt. Each cell of the feedback pair runs at I_alpha/2, and the linear range of wlr_ota falls
+   with its tail current (416 mV at 0.5 uA, 436 mV at 1 uA), so the pair's transconductance
+   grows faster than I_alpha. The model now takes V_L of every cell at its own tail current from
+   the ota bench. It reads 2.29 at alpha 1.5 and 2.03 at code 22 (whole circuit 2.042) at tt.
+
+Alpha against the ideal tail
+   The dac bench gives I_alpha against an ideal I_T of 1.25 times its reference (alpha 1.009 at
+   code 0 at tt), which would put alpha at code 22 0.013 high, about 3% of Q. The model
+   takes alpha from benches/model_alpha.sp, where the DAC and the tails share the bias block and
+   alpha is I_alpha over the mean of the two tail currents, since the edge lies at
+   I_alpha = I_T1 + I_T2 whatever their ratio.

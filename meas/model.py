@@ -25,6 +25,7 @@ BLOCKS = {
     "ota": ("benches/ota.sp", ["ota_vl_half_mv", "ota_vl_mv", "ota_vl_double_mv", "ota_vl_3u_mv"]),
     "sos_ring": ("benches/sos_ring.sp", ["f0_khz", "edge_alpha_half", "edge_alpha", "edge_alpha_double",
                                          "kick_ring_mv"]),
+    "model_edge": ("benches/model_edge.sp", ["edge_alpha_search"]),
     "model_alpha": ("benches/model_alpha.sp", ["alpha_pedestal", "alpha_lsb", "tail_ua"]),
     "detector": ("benches/detector.sp", ["det_notrip_mv", "det_threshold_mv", "det_trip30_us",
                                          "det_release_us"]),
@@ -47,6 +48,7 @@ def parameters(found, scale=1.0):
     if missing:
         raise MeasurementError(f"no figure {missing[0]} from the block runs")
     ota, ring, alpha, detector = (found[name] for name in ("ota", "sos_ring", "model_alpha", "detector"))
+    search = found["model_edge"]["edge_alpha_search"]
     edges = {0.5: "edge_alpha_half", 1.0: "edge_alpha", 2.0: "edge_alpha_double"}
     if scale not in edges:
         raise MeasurementError(f"sos_ring gives no edge at {scale:g}x I_T")
@@ -75,6 +77,7 @@ def parameters(found, scale=1.0):
         ("vl_triple_mv", ota["ota_vl_3u_mv"], "ota"),
         ("node_ff", node * 1e15, "sos_ring f0 and ota V_L"),
         ("edge_alpha", ring[edges[scale]], "sos_ring"),
+        ("search_edge", search, "model_edge"),
         ("kick_mv", ring["kick_ring_mv"], "sos_ring"),
         ("threshold_mv", threshold, "detector"),
         ("integrate_us", detector["det_trip30_us"] * (30 / threshold - 1), "detector"),

@@ -142,6 +142,7 @@ def plusargs(one, spread, edges, scale):
     values = {name: value for name, value in one.items() if name != "edge_offset"}
     values["scale"] = scale
     values["edge_alpha"] = edges[scale] + one["edge_offset"] * spread["edge"][scale]
+    values["search_edge"] = one["search_edge"] + one["edge_offset"] * spread["edge"][1.0]
     return [(name, value, "draw") for name, value in values.items()]
 
 

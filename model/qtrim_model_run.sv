@@ -1,8 +1,6 @@
 `timescale 1ns/1ps
 
-// the model of the IP from power-on, as the cal bench runs the transistors: reset released at
-// 30 us, a 40 mV input step in reset and back after the search; with +code=N the section alone
-// at a fixed code, for a step at 5 us
+// the IP from power-on, timed as benches/cal.sp; +code=N runs the section alone at that code
 module qtrim_model_run;
 
   localparam realtime PERIOD = 4000.0;

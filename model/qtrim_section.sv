@@ -15,7 +15,7 @@ module qtrim_section (
 
   // defaults are the parameters that the model bench printed at tt (signoff sim signoff/sutqtrim.toml
   // model --corner tt): V_L from ota, node capacitance, edge and kick from sos_ring, alpha and I_T
-  // from model_alpha, threshold, integration and release from detector
+  // from model_alpha, threshold, integration and release from detector, search_edge from model_edge
   real step_ns        = 5.0;
   real scale          = 1.0;
   real tail_ua        = 1.02388;
@@ -29,6 +29,7 @@ module qtrim_section (
   real alpha_pedestal = 1.00015;
   real alpha_lsb      = 0.0200004;
   real edge_alpha     = 1.96261;
+  real search_edge    = 1.96261;
   real kick_mv        = 7.56345;
   real threshold_mv   = 22.3607;
   real integrate_us   = 1.19824;
@@ -36,7 +37,7 @@ module qtrim_section (
   real rail_v         = 0.6;
 
   // derived
-  real i_t, i_alpha, vl_fi, vl_fb, lag, c1, c2, ceiling;
+  real i_t, i_alpha, vl_fi, vl_fb, lag, lag_idle, lag_search, c1, c2, ceiling;
 
   // V_L against the tail current of one cell, straight in ln(I) between the ota bench's points
   function automatic real linear_range(real current_ua);
@@ -54,13 +55,15 @@ module qtrim_section (
   endfunction
 
   // the mirror lag of wlr_ota moves the edge below alpha = 2; it enters as positive
-  // feedback of G (2 - feedback at the measured edge), so the model oscillates where sos_ring does
+  // feedback of G (2 - feedback at the measured edge), so the model oscillates where sos_ring does;
+  // the running detector loads v2 in a search, which moves the edge to search_edge
   task automatic derive();
-    i_t     = 1e-6 * tail_ua * scale;
-    i_alpha = i_t * (alpha_pedestal + alpha_lsb * code);
-    vl_fi   = linear_range(tail_ua * scale);
-    vl_fb   = linear_range(tail_ua * scale * (alpha_pedestal + alpha_lsb * code) / 2.0);
-    lag     = 2.0 - feedback(edge_alpha, tail_ua * scale);
+    i_t        = 1e-6 * tail_ua * scale;
+    i_alpha    = i_t * (alpha_pedestal + alpha_lsb * code);
+    vl_fi      = linear_range(tail_ua * scale);
+    vl_fb      = linear_range(tail_ua * scale * (alpha_pedestal + alpha_lsb * code) / 2.0);
+    lag_idle   = 2.0 - feedback(edge_alpha, tail_ua * scale);
+    lag_search = 2.0 - feedback(search_edge, tail_ua * scale);
     c1      = 1e-15 * node_ff;
     c2      = c1 * c2_ratio;
     ceiling = 1.0 + release_us / integrate_us;
@@ -80,6 +83,7 @@ module qtrim_section (
     void'($value$plusargs("alpha_pedestal=%f", alpha_pedestal));
     void'($value$plusargs("alpha_lsb=%f", alpha_lsb));
     void'($value$plusargs("edge_alpha=%f", edge_alpha));
+    void'($value$plusargs("search_edge=%f", search_edge));
     void'($value$plusargs("kick_mv=%f", kick_mv));
     void'($value$plusargs("threshold_mv=%f", threshold_mv));
     void'($value$plusargs("integrate_us=%f", integrate_us));
@@ -118,6 +122,7 @@ module qtrim_section (
       #(step_ns);
       dt = 1e-9 * step_ns;
       drive = mute ? 0.0 : vin;
+      lag = mute && !pd ? lag_search : lag_idle;
 
       // kick: the inverter steps the far plate of C_k down as kick rises
       if (kick !== kick_last) v1 = kick ? v1 - 1e-3 * kick_mv : v1 + 1e-3 * kick_mv;

@@ -32,7 +32,8 @@ module qtrim_ctrl_tb;
   // the model's edge is put 0.4 LSB below edge_code: a trial there grows too slowly to trip
   // inside the window, and one code above it trips (the tt model trips 0.9 to 1.9 LSB above its edge)
   always @(edge_code) begin
-    section.edge_alpha = section.alpha_pedestal + section.alpha_lsb * (edge_code - 0.4);
+    section.search_edge = section.alpha_pedestal + section.alpha_lsb * (edge_code - 0.4);
+    section.edge_alpha  = section.search_edge;
     section.derive();
   end
 

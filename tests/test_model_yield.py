@@ -5,7 +5,7 @@ from meas import model_yield
 from meas.waveform import MeasurementError
 
 BASE = {"scale": 1.0, "tail_ua": 1.0, "alpha_pedestal": 1.0, "alpha_lsb": 0.02, "vl_half_mv": 415.0,
-        "vl_mv": 435.0, "vl_double_mv": 461.0, "vl_triple_mv": 481.0, "node_ff": 377.0, "edge_alpha": 1.96,
+        "vl_mv": 435.0, "vl_double_mv": 461.0, "vl_triple_mv": 481.0, "node_ff": 377.0, "edge_alpha": 1.96, "search_edge": 1.98,
         "kick_mv": 7.5, "threshold_mv": 22.0, "integrate_us": 1.2, "release_us": 1.9}
 
 SPREAD = {"edge": {0.5: 0.05, 1.0: 0.05, 2.0: 0.05}, "vl2_ratio": 0.01, "threshold_mv": 1.0, "kick_mv": 0.2,
