@@ -29,7 +29,7 @@ module qtrim_section (
   real alpha_pedestal = 1.00015;
   real alpha_lsb      = 0.0200004;
   real edge_alpha     = 1.96261;
-  real search_edge    = 1.96261;
+  real search_edge    = 1.9907;
   real kick_mv        = 7.56345;
   real threshold_mv   = 22.3607;
   real integrate_us   = 1.19824;

@@ -29,8 +29,8 @@ module qtrim_ctrl_tb;
 
   qtrim_section section (.*);
 
-  // the model's edge is put 0.4 LSB below edge_code: a trial there grows too slowly to trip
-  // inside the window, and one code above it trips (the tt model trips 0.9 to 1.9 LSB above its edge)
+  // the model's edge is put 0.4 LSB below edge_code: with the tt parameters a trial 0.4 LSB above
+  // the edge grows too slowly to trip inside the window, and one 1.4 LSB above it trips
   always @(edge_code) begin
     section.search_edge = section.alpha_pedestal + section.alpha_lsb * (edge_code - 0.4);
     section.edge_alpha  = section.search_edge;
