@@ -262,3 +262,12 @@ Alpha against the ideal tail
    takes alpha from benches/model_alpha.sp, where the DAC and the tails share the bias block and
    alpha is I_alpha over the mean of the two tail currents, since the edge lies at
    I_alpha = I_T1 + I_T2 whatever their ratio.
+
+Edge with the detector running
+   With the edge of sos_ring alone, the model found code 21 at tt and 22 at ff_hot against 22
+   and 24 from the whole circuit, 4.4% and 9.4% apart in Q. In a search the hair cell runs and
+   loads v2, which raises the edge by 0.028 at tt and 0.029 at ff_hot (benches/model_edge.sp).
+   The model now uses that edge while mute is high and the sos_ring edge otherwise, and agrees
+   within 0.7% at tt and 5.8% at ff_hot. At ss_cold it now finds code 23 against 21 from the
+   transistors (8.4%), where the sos_ring edge alone had matched (0.3%). The cause of that
+   difference is not known yet.
