@@ -64,9 +64,9 @@ module qtrim_section (
     vl_fb      = linear_range(tail_ua * scale * (alpha_pedestal + alpha_lsb * code) / 2.0);
     lag_idle   = 2.0 - feedback(edge_alpha, tail_ua * scale);
     lag_search = 2.0 - feedback(search_edge, tail_ua * scale);
-    c1      = 1e-15 * node_ff;
-    c2      = c1 * c2_ratio;
-    ceiling = 1.0 + release_us / integrate_us;
+    c1         = 1e-15 * node_ff;
+    c2         = c1 * c2_ratio;
+    ceiling    = 1.0 + release_us / integrate_us;
   endtask
 
   initial begin
