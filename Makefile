@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CELLS := wlr_ota hair_cell comparator alpha_dac bias aon
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim flow setup cal test signoff crossings logic-bench clean
+.PHONY: all netlists cosim flow setup cal test signoff crossings logic-bench yield clean
 all: netlists cosim flow
 
 # tools the project needs beside the machine's EDA set (signoff, ngspice, xschem, verilator)
@@ -51,12 +51,24 @@ build/cosim/qtrim_cosim.so: $(RTL)
 		|| { tail -n 20 vlnggen.log; exit 1; }
 	mv $(@D)/.so $@
 
-# self-checking bench of the search logic in Icarus, around behavioural models of aon and the section;
+# calibration yield of the real-number model over 1000 fixed-seed mismatch draws at tt, outside CI;
+# the model bench at tt gives the nominal parameters and ten mismatch samples of the block
+# benches give the spreads, about 25 minutes on two cores; the result is left in build/yield/result.txt
+YIELD_BENCHES := ota sos_ring detector
+yield: setup all
+	rm -rf build/yield && mkdir -p build/yield
+	signoff sim signoff/sutqtrim.toml model --corner tt --samples 0 -j 1 --out build/signoff/model_tt
+	for bench in $(YIELD_BENCHES); do \
+		signoff sim signoff/sutqtrim.toml $$bench --corner tt --samples 10 -j 2 --out build/yield/$$bench > build/yield/$$bench.log || exit 1; \
+	done
+	python3 -m meas.model_yield build/yield --draws 1000 --seed 1
+
+# self-checking bench of the search logic in Icarus, around the real-number model of the section and a behavioural aon;
 # prints reset_unknowns and failures
 logic-bench: build/logic/bench.vvp
 	vvp -n $<
 
-BENCH := tb/qtrim_aon_model.sv tb/qtrim_section_model.sv tb/qtrim_ctrl_tb.sv
+BENCH := model/qtrim_aon_model.sv model/qtrim_section.sv tb/qtrim_ctrl_tb.sv
 build/logic/bench.vvp: $(BENCH) rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s qtrim_ctrl_tb -o $@ $^

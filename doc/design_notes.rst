@@ -271,3 +271,30 @@ Reset released on a rising rail
    the detector's pull-down, so the release comes 21 ns (tt) and 27 ns (ff_hot) after pd_req
    falls, with the rail at 98% and 95% of vddd. The isolation opens with the release, so it
    is delayed by the same time.
+
+Real-number model
+-----------------
+
+Linear range of the feedback pair
+   With one linear range for every transconductor and the edge of sos_ring as the only
+   correction, the model's Q at alpha 1.5 is 1/(1.963 - 1.5) = 2.16, where sos_ring reads 2.43
+   at tt. Each cell of the feedback pair runs at I_alpha/2, and the linear range of wlr_ota falls
+   with its tail current (416 mV at 0.5 uA, 436 mV at 1 uA), so the pair's transconductance
+   grows faster than I_alpha. The model now takes V_L of every cell at its own tail current from
+   the ota bench. It reads 2.29 at alpha 1.5 and 2.03 at code 22 (whole circuit 2.042) at tt.
+
+Alpha against the ideal tail
+   The dac bench gives I_alpha against an ideal I_T of 1.25 times its reference (alpha 1.009 at
+   code 0 at tt), which would put alpha at code 22 0.013 high, about 3% of Q. The model
+   takes alpha from benches/model_alpha.sp, where the DAC and the tails share the bias block and
+   alpha is I_alpha over the mean of the two tail currents, since the edge lies at
+   I_alpha = I_T1 + I_T2 whatever their ratio.
+
+Edge with the detector running
+   With the edge of sos_ring alone, the model found code 21 at tt and 22 at ff_hot against 22
+   and 24 from the whole circuit, 4.4% and 9.4% apart in Q. In a search the hair cell runs and
+   loads v2, which raises the edge by 0.028 at tt and 0.029 at ff_hot (benches/model_edge.sp).
+   The model now uses that edge while mute is high and the sos_ring edge otherwise, and agrees
+   within 0.7% at tt and 5.8% at ff_hot. At ss_cold it now finds code 23 against 21 from the
+   transistors (8.4%), where the sos_ring edge alone had matched (0.3%). The cause of that
+   difference is not known yet.
