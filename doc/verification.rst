@@ -59,11 +59,32 @@ Benches
      - thd_pct, vn_uv
    * - logic
      - command, no corners
-     - tb/qtrim_ctrl_tb.sv in Icarus: unknown outputs from power-up on, and a self-checking
-       bench around a behavioural section (a trial above the edge trips 6 us after the kick,
-       trip falls 1.5 us after the oscillation stops); N_B, C_NOM and the accepted edges are
-       read from the RTL; the real-number model is not built yet
+     - tb/qtrim_ctrl_tb.sv in Icarus around the real-number model of the section and detector
+       (model/qtrim_section.sv) and a behavioural aon (model/qtrim_aon_model.sv): every flop
+       forced unknown at each sleep, unknown outputs from power-up on, and self-checking
+       sequences (power-on search, edges at and outside the accepted range, cal_req, pd_req in a
+       search, por_n asleep, a failed search after a good one, cal_req held through a wake);
+       the model's edge is set 0.4 LSB below each tested edge code, and N_B, C_NOM and the
+       accepted edges are read from the RTL
      - reset_unknowns, failures
+   * - model
+     - command meas.model
+     - ota, sos_ring, detector, model_alpha (alpha per code against the bias block's tails) and
+       model_edge (the edge with the detector running) give the model's parameters at the
+       corner; the model calibrates in Icarus; benches/cal.sp calibrates the whole circuit on
+       transistors; both Q figures come from the same ring-down measurement, and q_model is
+       withheld unless the model's cal_done is high and cal_err low
+     - every parameter with the run that gave it, code_model, code_transistor, q_model,
+       q_transistor, q_error_pct
+   * - aon
+     - deck
+     - aon alone, the logic's pins through kit cells on vddd_sw (with 1.3 pF for the routed
+       logic's own cells), alpha_dac on the code lines: a store pattern with hold and err cases,
+       the code through a sleep, por_n in a sleep, the reset hold and the isolation at a wake,
+       leakage asleep
+     - store_wrong_bits, hold_wrong_bits, err_wrong_bits, sleep_wrong_bits, por_wrong_bits,
+       store_settle_us, reset_rail_fraction, iso_max_v, pass_fraction, por_pd_v, leak_vdd_na,
+       leak_vddd_na
    * - flow
      - command meas.flow, no corners
      - the kit's stock OpenROAD flow on qtrim_ctrl (flow/run.sh, ``make flow``), slow and fast
@@ -246,6 +267,13 @@ crossings, so the quiet ring's margin (16 against 12 mV) is the narrowest there.
 det_ready_us (ff, 85 C, 1.08 V) means a detector starting from power-up tripped 1 us sooner
 than a running one on the same ring.
 
+The aon bench was run once at the same five crossings, from the schematic, with
+``signoff sim crossings/sutqtrim_crossings.toml aon -j 2`` on the revision that added it. Every
+store, hold, err, sleep and por case read back with no wrong bit, the register was written within
+17 ns of the strobe, the logic's reset was released with vddd_sw at 93.8% of vddd or more
+(ff, 85 C, 1.32 V, wcs passives), the isolated outputs stayed below 1.6 mV, and aon drew at most
+17.6 nA asleep (the same crossing).
+
 Planted faults
 --------------
 
@@ -255,7 +283,12 @@ reads a smallest code step of about -1.0 LSB, and the row dac_monotonic (at leas
 fails.
 
 tests/faults/backoff_added.patch adds the back-off to the edge in qtrim_ctrl in place of
-subtracting it. The logic bench then counts 14 failures, and the row logic_bench fails.
+subtracting it. The logic bench around the model then counts 147 failures, and the row
+logic_bench fails.
+
+tests/faults/kick_cap_wide.patch draws the kick capacitor of sos at 2.23 um square in place of
+1.23 um, which moves the model's kick parameter. The sos_ring bench then reads a kick ring of
+23.7 mV at tt, and the row kick_ring (5 to 12 mV) fails.
 
 Run time
 --------
