@@ -5,8 +5,8 @@ export TMPDIR := /tmp
 CELLS := wlr_ota hair_cell comparator alpha_dac bias aon
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim flow setup cal test signoff crossings logic-bench clean
-all: netlists cosim flow
+.PHONY: all netlists cosim flow layout setup cal test signoff crossings logic-bench clean
+all: netlists cosim flow layout
 
 # tools the project needs beside the machine's EDA set (signoff, ngspice, xschem, verilator)
 setup:
@@ -39,6 +39,22 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# the core drawn in Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/sos.gds build/layout/wlr_ota.spice
+
+build/layout/sos.gds: layout/sos.tcl
+	@rm -rf $(@D)/*.mag $@ && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) . > magic.log 2>&1 \
+		|| { tail -n 20 magic.log; exit 1; }
+	@test -s $@
+
+# wlr_ota as drawn, for the layout check of sos: the schematic's well loads are
+# estimates that the drawn wells replace, and an ideal element can't be compared
+build/layout/wlr_ota.spice: build/xschem/wlr_ota.spice
+	@mkdir -p $(@D)
+	grep -v -i cparasitic $< > $@
 
 RTL := rtl/qtrim_clock_gate.sv rtl/qtrim_ctrl.sv rtl/qtrim_cosim.sv
 cosim: build/cosim/qtrim_cosim.so

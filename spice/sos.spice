@@ -15,12 +15,15 @@ xfb2 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 * v1: 5 inputs 268.2, 3 outputs 64.5, wire 5.0, kick cap 2.5, c1 42.8
 * v2: 4 inputs 214.4, 1 output 21.5, wire 5.0, hair cell 20.0, c2 122.1
 * both nodes count the next-stage wlr_ota input placed by the testbench
-xc1 v1 vss cap_cmim w=5.29e-6 l=5.29e-6
-xc2 v2 vss cap_cmim w=8.97e-6 l=8.97e-6
-
-* routing of v1 and v2, drawn alike
-xw1 v1 vss cparasitic c=5f
-xw2 v2 vss cparasitic c=5f
+* c1 and c2 are units of 3.66 um, interleaved in one column around the kick capacitor
+xc1a v1 vss cap_cmim w=3.66e-6 l=3.66e-6
+xc1b v1 vss cap_cmim w=3.66e-6 l=3.66e-6
+xc2a v2 vss cap_cmim w=3.66e-6 l=3.66e-6
+xc2b v2 vss cap_cmim w=3.66e-6 l=3.66e-6
+xc2c v2 vss cap_cmim w=3.66e-6 l=3.66e-6
+xc2d v2 vss cap_cmim w=3.66e-6 l=3.66e-6
+xc2e v2 vss cap_cmim w=3.66e-6 l=3.66e-6
+xc2f v2 vss cap_cmim w=3.66e-6 l=3.66e-6
 
 * power-down of the output mirrors, long devices for low leakage
 xen_n en pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
