@@ -56,14 +56,19 @@ proc line {x row net} {
 # wide device in its own guard ring: source, drain and ring reach lines over the row,
 # the gates a line over their top contacts, or a metal4 stub up to a band
 proc wide {name type w l nf x y gate stripes ring row {band ""}} {
-    device $name $type $x $y [list w $w l $l nf $nf guard 1 viagl 100 viagr 100]
+    device $name $type $x $y [list w $w l $l nf $nf guard 1]
     set pitch [expr {$l + 0.38}]
     set half [expr {$nf * $pitch / 2.0 + 0.51}]
     foreach net $stripes k [lrange {0 1 2 3 4} 0 $nf] {
         line [expr {$x + ($k - $nf / 2.0) * $pitch}] $row $net
     }
-    line [expr {$x - $half}] $row $ring
-    line [expr {$x + $half}] $row $ring
+    # the ring is reached by one via on each side, which keeps metal2 off the input wells
+    foreach side {-1 1} {
+        set ry [dict get $::bands $row $ring]
+        via 1 [expr {$x + $side * $half}] $ry
+        rect m2 [expr {$x + $side * $half - 0.1}] [expr {$ry - 0.4}] [expr {$x + $side * $half + 0.1}] [expr {$ry + 0.4}]
+        line [expr {$x + $side * $half}] $row $ring
+    }
     set top [expr {$y + $w / 2.0 + 0.22}]
     set bottom [expr {$y - $w / 2.0 - 0.22}]
     set gates {}
@@ -124,6 +129,9 @@ proc tracks {} {
     dict for {key xs} $::taps {
         lassign $key band net
         set y [dict get $::bands $band $net]
+        if {[dict exists $::exits $band] && $net in [dict get $::exits $band]} {
+            lappend xs $::edge
+        }
         if {[dict exists $::spines $net]} {
             set spine [dict get $::spines $net]
             lappend xs $spine
@@ -150,7 +158,7 @@ set ya 0.0
 set yb -12.5
 set yc -25.2
 set bands [dict create \
-    row_a [dict create da [expr {$ya + 3.0}] db [expr {$ya + 2.0}] tail [expr {$ya + 1.0}] inp [expr {$ya - 1.0}] inn [expr {$ya - 2.0}] vss [expr {$ya - 3.0}]] \
+    row_a [dict create da [expr {$ya + 3.0}] db [expr {$ya + 2.0}] tail [expr {$ya + 1.0}] inp [expr {$ya - 1.0}] vss [expr {$ya - 2.0}] inn [expr {$ya - 3.0}]] \
     row_a_gate [dict create vss [expr {$ya + 5.22}]] \
     ab [dict create pd -7.0 en -7.5] \
     row_b [dict create pg [expr {$yb + 1.5}] out $yb vdd [expr {$yb - 1.5}]] \
@@ -159,7 +167,11 @@ set bands [dict create \
     row_c [dict create out [expr {$yc + 1.8}] sa [expr {$yc + 1.2}] pg [expr {$yc + 0.6}] sb $yc \
         da [expr {$yc - 0.6}] db [expr {$yc - 1.2}] vss [expr {$yc - 1.8}]] \
     row_c_gate [dict create tail [expr {$yc + 5.22}]]]
-set spines {vss 31.0 vdd 31.6 pd 32.2 en 32.8 tail 33.4 inp 34.0 inn 34.6 out 35.2 da 35.8 db 36.4 pgate 37.0 pg 37.6}
+set spines {vss 31.0 vdd 31.6 pd 32.2 en 32.8 tail 33.4 out 35.2 da 35.8 db 36.4 pgate 37.0 pg 37.6}
+
+# the inputs and the output leave on their lines at the right edge, and the sos level takes them to the trunks
+set edge 38.2
+set exits {row_a {inp inn} row_b {out}}
 set top 6.2
 set bottom -31.3
 
@@ -192,26 +204,26 @@ dict for {net ys} $reach {
     set x [dict get $spines $net]
     if {$net in {vss vdd pd en}} {
         spine $x $top $bottom
-    } elseif {$net in {tail inp inn out}} {
+    } elseif {$net eq "tail"} {
         spine $x [tcl::mathfunc::max {*}$ys] $bottom
     } else {
         spine $x [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys]
     }
 }
+set exits {}
 save ota
 
 # sos: the four amplifiers stacked, their ports on metal3 in the gaps to the trunks
 load sos -force
-set pitch 40.0
+set pitch 38.8
 set ports {
     xfi1 {inp vin_m inn v1 out v1 tail tail_fi1}
     xfb1 {inp v1 inn v2 out v1 tail tail_fb}
     xfb2 {inp v1 inn v2 out v1 tail tail_fb}
     xfi2 {inp v1 inn v2 out v2 tail tail_fi2}
 }
-set trunks {v1 40.0 vin_m 40.6 tail_fi1 41.2 tail_fi2 41.8 tail_fb 42.4 v2 43.0
+set trunks {v1 40.0 tail_fi1 40.6 vin_m 41.2 tail_fi2 41.8 tail_fb 42.4 v2 43.0
             kick 43.6 mute 44.2 vin 44.8 mute_b 46.0 hold_mid 46.6 hold_top 47.2}
-set gap {inp -0.5 inn -1.0 out -1.5 tail -2.0}
 set reach {}
 foreach name {xfi1 xfb1 xfb2 xfi2} k {0 1 2 3} {
     set y0 [expr {-$k * $pitch}]
@@ -219,10 +231,15 @@ foreach name {xfi1 xfb1 xfb2 xfi2} k {0 1 2 3} {
     getcell ota child 0 0
     identify $name
     dict for {port net} [dict get $ports $name] {
-        set x [dict get $spines $port]
-        set y [expr {$y0 + $bottom + [dict get $gap $port]}]
-        spine $x [expr {$y0 + $bottom}] $y
-        via 3 $x $y
+        if {$port eq "tail"} {
+            set x [dict get $spines tail]
+            set y [expr {$y0 + $bottom - 0.5}]
+            spine $x [expr {$y0 + $bottom}] $y
+            via 3 $x $y
+        } else {
+            set x $edge
+            set y [expr {$y0 + [dict get $bands [expr {$port eq "out" ? "row_b" : "row_a"}] $port]}]
+        }
         set trunk [dict get $trunks $net]
         via 3 $trunk $y
         rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$trunk + 0.145}] [expr {$y + 0.1}]
@@ -231,7 +248,7 @@ foreach name {xfi1 xfb1 xfb2 xfi2} k {0 1 2 3} {
 }
 
 # inverters, input switch and hold divider below the amplifiers
-set y1 [expr {-3 * $pitch + $bottom - 2.5}]
+set y1 [expr {-3 * $pitch + $bottom - 1.0}]
 set bands [dict create \
     d1_above [dict create pd [expr {$y1 - 0.7}] kick [expr {$y1 - 1.2}] mute [expr {$y1 - 1.7}] mute_b [expr {$y1 - 2.2}]] \
     d1_below [dict create en [expr {$y1 - 8.5}] vss [expr {$y1 - 9.0}] vdd [expr {$y1 - 9.5}] kick_b [expr {$y1 - 10.0}] \
@@ -272,12 +289,12 @@ foreach net {vss vdd pd en} {
     spine $x $stack [tcl::mathfunc::min {*}[dict get $reach $net]]
 }
 
-# capacitors: C2 C2 C2 C1 Ck C1 C2 C2 C2 in one column, top plates on TopMetal1
+# capacitors: C2 C2 C2 C1 Ck C2 C2 C2 in one column, top plates on TopMetal1
 # to the trunks, bottom plates of C1 and C2 on a metal5 bus to vss
-set unit 3.66
+set unit 3.57
 set column 52.0
 set bus 56.5
-foreach net {v2 v2 v2 v1 kick v1 v2 v2 v2} s {0 1 2 3 4 5 6 7 8} {
+foreach net {v2 v2 v2 v1 kick v2 v2 v2} s {0 1 2 3 4 5 6 7} {
     set y [expr {-3.0 - 6.0 * $s}]
     set plate [expr {$net eq "kick" ? "v1" : $net}]
     set trunk [dict get $trunks $plate]
@@ -299,9 +316,9 @@ foreach net {v2 v2 v2 v1 kick v1 v2 v2 v2} s {0 1 2 3 4 5 6 7 8} {
     dict lappend reach $plate $y
 }
 set vss_y [dict get $bands d1_below vss]
-rect m5 [expr {$bus - 0.5}] -3.5 [expr {$bus + 0.5}] -51.5
-via 4 $bus -51.0
-spine $bus -51.0 $vss_y
+rect m5 [expr {$bus - 0.5}] -3.5 [expr {$bus + 0.5}] -45.5
+via 4 $bus -45.0
+spine $bus -45.0 $vss_y
 via 3 $bus $vss_y
 rect m3 [dict get $spines vss] [expr {$vss_y - 0.1}] [expr {$bus + 0.145}] [expr {$vss_y + 0.1}]
 

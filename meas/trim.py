@@ -14,7 +14,7 @@ import numpy as np
 
 from .ringdown import ringdown
 from .thd import thd
-from .whole import run
+from .whole import run, subcircuits
 from .waveform import MeasurementError, load, window
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +29,7 @@ def back_off():
 
 CIRCUIT = """
 .include "{netlist}"
-.include "{root}/spice/sos.spice"
+{section}
 vdd vdd 0 {{vdd}}
 biref vdd iref_src i = 1u*(temper + 273.15)/300.15
 rsource iref_src 0 100meg
@@ -52,6 +52,13 @@ rsig sig vin 10k
 """
 
 
+def section(netlist):
+    """The include of the section's schematic, unless the cells' netlist brings sos (drawn, extracted)."""
+    if "sos" in subcircuits(netlist):
+        return "* sos comes from the cells' netlist"
+    return f'.include "{ROOT}/spice/sos.spice"'
+
+
 def code_sources(code):
     return "\n".join(f"vcode{bit} code{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(6))
 
@@ -71,7 +78,8 @@ def header(corner_header):
 
 def record(code, environment, folder, name, stimulus, tran):
     """Time and bp of one transient of the trimmed section at a fixed code."""
-    body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code)) + stimulus
+    body = CIRCUIT.format(netlist=environment["netlist"], section=section(environment["netlist"]),
+                          code_sources=code_sources(code)) + stimulus
     body += f".options method=gear reltol=1e-4\n.control\nsave v(bp_p) v(bp_n)\ntran {tran}\n"
     body += f"let bp = v(bp_p) - v(bp_n)\nset wr_singlescale\nwrdata {name}.txt bp\n.endc\n.end\n"
     run(header(environment["header"]) + body, folder, name)
@@ -135,7 +143,8 @@ def measure_thd(code, environment, folder, amplitude=20e-3, frequency=1e6):
 
 
 def measure_noise(code, environment, folder):
-    body = CIRCUIT.format(netlist=environment["netlist"], root=ROOT, code_sources=code_sources(code))
+    body = CIRCUIT.format(netlist=environment["netlist"], section=section(environment["netlist"]),
+                          code_sources=code_sources(code))
     body += "vsig sig 0 dc {vdd/2} ac 1\nvkick kick 0 0\n"
     body += ".control\nnoise v(bp_p, bp_n) vsig dec 50 200k 5meg\nsetplot noise2\nprint onoise_total\n.endc\n.end\n"
     text = run(header(environment["header"]) + body, folder, "noise")

@@ -11,16 +11,25 @@ ROOT = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+def subcircuits(path):
+    """The names of the subcircuits that a netlist defines, in lower case."""
+    if not Path(path).is_file():
+        raise MeasurementError(f"{path}: no such file")
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(path).read_text())}
+
+
 def compose(deck, header, netlist, root=ROOT):
     """The deck with signoff's corner header and cells in place of its own cell includes.
 
-    Includes of the leaf cells' schematic netlists are dropped, since the netlist brings them;
-    other includes are written in whole, and $ROOT is the project's folder. The header's
-    .param lines are repeated at the end so that they override the deck's own defaults."""
+    Includes of the leaf cells' schematic netlists are dropped, since the netlist brings them,
+    and so is an include whose every subcircuit the netlist already defines (a drawn block,
+    extracted). Other includes are written in whole, and $ROOT is the project's folder. The
+    header's .param lines are repeated at the end so that they override the deck's own defaults."""
     deck, header, netlist = Path(deck).resolve(), Path(header).resolve(), Path(netlist).resolve()
     for path in (deck, header, netlist, kit_cells()):
         if not path.is_file():
             raise MeasurementError(f"{path}: no such file")
+    given = subcircuits(netlist)
     lines = deck.read_text().splitlines()
     if not lines or lines[0].startswith("."):
         raise MeasurementError(f"{deck}: a deck begins with its title line")
@@ -33,6 +42,10 @@ def compose(deck, header, netlist, root=ROOT):
             included = (deck.parent / match[1]).resolve()
             if not included.is_file():
                 raise MeasurementError(f"{deck}: included {match[1]} is missing")
+            own = subcircuits(included)
+            if own and own <= given:
+                body.append(f"* {included.relative_to(root)} comes from the cells' netlist")
+                continue
             body.append(f"* from {included.relative_to(root)}")
             body.extend(included.read_text().replace("$ROOT", str(root)).splitlines())
             continue

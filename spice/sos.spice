@@ -9,27 +9,26 @@ xfi2 v1 v2 v2 tail_fi2 pd en vdd vss wlr_ota
 xfb1 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 xfb2 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 
-* node capacitance at tt, 1 uA tails, wlr_ota V_L = 421 mV
-* target per node: 383 fF, which puts f0 at 1.00 MHz in the sos_ring bench
-* wlr_ota input 53.6 fF (well, gate, junctions), wlr_ota output 21.5 fF
-* v1: 5 inputs 268.2, 3 outputs 64.5, wire 5.0, kick cap 2.5, c1 42.8
-* v2: 4 inputs 214.4, 1 output 21.5, wire 5.0, hair cell 20.0, c2 122.1
-* both nodes count the next-stage wlr_ota input placed by the testbench
-* c1 and c2 are units of 3.66 um, interleaved in one column around the kick capacitor
-xc1a v1 vss cap_cmim w=3.66e-6 l=3.66e-6
-xc1b v1 vss cap_cmim w=3.66e-6 l=3.66e-6
-xc2a v2 vss cap_cmim w=3.66e-6 l=3.66e-6
-xc2b v2 vss cap_cmim w=3.66e-6 l=3.66e-6
-xc2c v2 vss cap_cmim w=3.66e-6 l=3.66e-6
-xc2d v2 vss cap_cmim w=3.66e-6 l=3.66e-6
-xc2e v2 vss cap_cmim w=3.66e-6 l=3.66e-6
-xc2f v2 vss cap_cmim w=3.66e-6 l=3.66e-6
+* node capacitance at tt, 1 uA tails, wlr_ota V_L = 421 mV, on the extracted core
+* wlr_ota input 42.6 fF without its well, which Magic does not extract; output 21.5 fF
+* v1: 4 inputs 170.4, 3 outputs 64.5, kick cap 2.5, wiring 117.6, c1 21.8
+* v2: 3 inputs 127.8, 1 output 21.5, hair cell 20.0, wiring 77.2, c2 130.8
+* both nodes count the next-stage wlr_ota input placed by the testbench (53.6), 431 fF each
+* the wiring of v1 leaves no room for 383 fF a node, so c1 is one unit and c2 evens the nodes
+* c1 and c2 are units of 3.57 um, interleaved in one column around the kick capacitor
+xc1 v1 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2a v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2b v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2c v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2d v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2e v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2f v2 vss cap_cmim w=3.57e-6 l=3.57e-6
 
 * power-down of the output mirrors, long devices for low leakage
 xen_n en pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xen_p en pd vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
 
-* kick: 2.47 fF of 383 fF steps v1 by vdd / 155
+* kick: 2.47 fF of 431 fF steps v1 by vdd / 175
 * the inverter drives only the kick capacitor, so it is small, slow and long against leakage
 xkn kick_b kick vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 xkp kick_b kick vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1

@@ -475,3 +475,33 @@ def test_whole_printed():
     text = "cal_time_us = 2.3605e+02\ncode = 22\ndone_at             =  2.660462e-04\n" \
            "current      =  -1.0e-05 from=  2.86e-04 to=  3.18e-04\ncode = 23\nnote: code = unknown\n"
     assert whole.printed(text) == {"cal_time_us": 236.05, "code": 23.0, "done_at": 2.660462e-04}
+
+
+def test_whole_compose_takes_a_drawn_block_from_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(whole, "kit_cells", lambda: tmp_path / "cells.spice")
+    deck, header, netlist = deck_files(tmp_path, GOOD_DECK)
+    netlist.write_text("* cells\n.subckt BLOCK a b\nrw1 a b 2k\n.ends block\n")
+    lines = whole.compose(deck, header, netlist, root=tmp_path).splitlines()
+    assert "r1 a b 1k" not in lines
+    assert "* spice/block.spice comes from the cells' netlist" in lines
+
+
+def test_whole_compose_keeps_a_file_the_netlist_covers_only_in_part(tmp_path, monkeypatch):
+    monkeypatch.setattr(whole, "kit_cells", lambda: tmp_path / "cells.spice")
+    deck, header, netlist = deck_files(tmp_path, GOOD_DECK)
+    (tmp_path / "spice" / "block.spice").write_text(
+        ".subckt block a b\nr1 a b 1k\n.ends block\n.subckt top a\nx1 a 0 block\n.ends top\n")
+    netlist.write_text("* cells\n.subckt block a b\nrw1 a b 2k\n.ends block\n")
+    lines = whole.compose(deck, header, netlist, root=tmp_path).splitlines()
+    assert "r1 a b 1k" in lines and "x1 a 0 block" in lines
+
+
+def test_trim_section_from_the_netlist_when_drawn(tmp_path):
+    from meas import trim
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt wlr_ota inp inn out tail pd en vdd vss\n.ends\n")
+    assert trim.section(netlist).startswith(".include") and trim.section(netlist).endswith('spice/sos.spice"')
+    netlist.write_text("* cells\n.subckt sos vin v1 v2 kick mute pd tail_fi1 tail_fi2 tail_fb vdd vss\n.ends sos\n")
+    assert not trim.section(netlist).startswith(".include")
+    with pytest.raises(MeasurementError):
+        trim.section(tmp_path / "nothing.spice")
