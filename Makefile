@@ -50,6 +50,10 @@ build/layout/sos.gds: layout/sos.tcl
 		|| { tail -n 20 magic.log; exit 1; }
 	@test -s $@
 
+# the picture in the datasheet, generated from the GDS by KLayout's Python module
+doc/sos_layout.png: build/layout/sos.gds doc/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py $< $@ --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 # wlr_ota as drawn, for the layout check of sos: the schematic's well loads are
 # estimates that the drawn wells replace, and an ideal element can't be compared
 build/layout/wlr_ota.spice: build/xschem/wlr_ota.spice
