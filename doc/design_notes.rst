@@ -244,3 +244,44 @@ Supply symbols in the drawn schematics
    which would join the separate bench supplies of the whole-circuit decks (the reference source
    and the next stage). Supplies are drawn as labels on rails, and no cell netlist has a .GLOBAL
    line.
+
+Drawn core (sos)
+----------------
+
+Wiring of the first floorplan
+   The first floorplan stacked the four amplifiers with every port on its own metal4 spine and
+   a metal3 hop to the trunks, with the v1 and v2 trunks side by side, and Magic extracted
+   263 fF of wiring on v1 and 185 fF on v2, 58 fF of it between the two. The inputs and the
+   output now leave the amplifier on their own metal3 lines straight to the trunks, the input
+   wells are reached by one via on each side of their rings in place of metal2 along the ring,
+   a vss line runs between the inp and inn lines, and the vin_m trunk no longer lies beside v1.
+   The extraction gives 116 fF on v1 and 76 fF on v2, 3 fF of it between them.
+
+Node capacitance of the extracted core
+   The budget of 383 fF a node left 43 fF of C1 and 5 fF of wire load on v1, and the drawn
+   wiring of v1 alone is 116 fF, so the nodes cannot come down to 383 fF. C1 is one unit of
+   3.57 um (21.8 fF), and C2 is set by the edge of oscillation in the sos_ring bench, which
+   follows the ratio of the two nodes. Six units put the edge at alpha 1.915 against 1.963 on
+   the schematic, and five units put it at 1.964. At tt the extracted core rings at 883 kHz
+   against 970 kHz on the schematic, and q_ring at alpha 1.5 is 2.55 against 2.43.
+
+Guard rings of the kit's Magic generator
+   With the bottom gate contact left out, the generator pulls the guard ring in, and pSD then
+   encloses the pFET gates by 0.22 um against 0.30 um (pSD.i, and pSD.j on the nMOS side).
+   Wide devices keep both gate contacts and reach their sources and drains with metal3 lines
+   over the device. Devices narrower than 4 um are drawn without the generator's ring, with
+   their own tap ring, their contacts reached on metal1 beside the gate, and metal1 added on
+   the unused gate contact for the minimum area (M1.d).
+
+Kick capacitor below the generator's smallest size
+   The generator draws no cap_cmim under 2 um, so the 1.23 um kick capacitor is drawn in the
+   script. Magic writes a Vmim cut only where the MIM contact is at least 1.14 um wide, and with
+   a smaller contact the top plate was left open (LVS).
+
+Well capacitance that extraction leaves out
+   Magic's extraction for the kit has no nwell junction capacitance, so the extracted core
+   carries none for the input wells, which the wlr_ota schematic puts at 11 fF each (43 um2).
+   Each input device is now split over two wells with their rings, about 85 um2 in all, so in
+   silicon v1 carries roughly 87 fF and v2 roughly 65 fF more than the extracted netlist. This
+   lowers f0 further and moves the ratio of the nodes by about 22 fF, which the edge of the
+   extracted core does not show.

@@ -1,6 +1,3 @@
-# sos drawn from the kit's device generators
-# metal2 taps, metal3 lines and tracks, metal4 spines; metal5 and TopMetal1 for the capacitors
-
 set out [lindex $argv end]
 drc off
 
@@ -38,6 +35,9 @@ proc device {name type x y params} {
     if {$dy >= 0} {move n [um $dy]} else {move s [um [expr {-$dy}]]}
     select clear
 }
+
+# routing layers: metal2 taps, metal3 lines and tracks, metal4 spines and trunks,
+# metal5 and TopMetal1 for the capacitors only
 
 # a metal2 tap from y to the track of net in band
 proc tap {x y band net} {
@@ -213,7 +213,7 @@ dict for {net ys} $reach {
 set exits {}
 save ota
 
-# sos: the four amplifiers stacked, their ports on metal3 in the gaps to the trunks
+# sos: the four amplifiers stacked, their ports on metal3 to the trunks
 load sos -force
 set pitch 38.8
 set ports {
