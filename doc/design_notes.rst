@@ -260,10 +260,15 @@ Wiring of the first floorplan
 Node capacitance of the extracted core
    The budget of 383 fF a node left 43 fF of C1 and 5 fF of wire load on v1, and the drawn
    wiring of v1 alone is 116 fF, so the nodes cannot come down to 383 fF. C1 is one unit of
-   3.57 um (21.8 fF), and C2 is set by the edge of oscillation in the sos_ring bench, which
-   follows the ratio of the two nodes. Six units put the edge at alpha 1.915 against 1.963 on
-   the schematic, and five units put it at 1.964. At tt the extracted core rings at 883 kHz
-   against 970 kHz on the schematic, and q_ring at alpha 1.5 is 2.55 against 2.43.
+   3.57 um (21.8 fF), and C2 was set in units of the same size against the schematic at tt. Six
+   units put the edge of the sos_ring bench at alpha 1.915 against 1.963 on the schematic. Five
+   units matched that edge (1.964), but the calibration then found code 19 against 22 and a Q
+   of 1.938 against 2.042, so a matched edge in sos_ring alone does not carry over to the whole
+   circuit at the lower f0 (the cause was not traced further, and the mirror lag, a smaller
+   share of the longer period, is the likely one). With four units the calibration finds code
+   22 and a Q of 1.996 at 950 kHz (cal bench, tt, extracted core), and the sos_ring bench gives
+   an edge of 2.019 and q_ring of 2.34 at alpha 1.5 and 908 kHz, against 2.43 and 970 kHz on
+   the schematic.
 
 Guard rings of the kit's Magic generator
    With the bottom gate contact left out, the generator pulls the guard ring in, and pSD then

@@ -289,12 +289,12 @@ foreach net {vss vdd pd en} {
     spine $x $stack [tcl::mathfunc::min {*}[dict get $reach $net]]
 }
 
-# capacitors: C2 C2 C2 C1 Ck C2 C2 in one column, top plates on TopMetal1
+# capacitors: C2 C2 C1 Ck C2 C2 in one column, top plates on TopMetal1
 # to the trunks, bottom plates of C1 and C2 on a metal5 bus to vss
 set unit 3.57
 set column 52.0
 set bus 56.5
-foreach net {v2 v2 v2 v1 kick v2 v2} s {0 1 2 3 4 5 6} {
+foreach net {v2 v2 v1 kick v2 v2} s {0 1 2 3 4 5} {
     set y [expr {-3.0 - 6.0 * $s}]
     set plate [expr {$net eq "kick" ? "v1" : $net}]
     set trunk [dict get $trunks $plate]
@@ -316,9 +316,9 @@ foreach net {v2 v2 v2 v1 kick v2 v2} s {0 1 2 3 4 5 6} {
     dict lappend reach $plate $y
 }
 set vss_y [dict get $bands d1_below vss]
-rect m5 [expr {$bus - 0.5}] -3.5 [expr {$bus + 0.5}] -39.5
-via 4 $bus -39.0
-spine $bus -39.0 $vss_y
+rect m5 [expr {$bus - 0.5}] -3.5 [expr {$bus + 0.5}] -33.5
+via 4 $bus -33.0
+spine $bus -33.0 $vss_y
 via 3 $bus $vss_y
 rect m3 [dict get $spines vss] [expr {$vss_y - 0.1}] [expr {$bus + 0.145}] [expr {$vss_y + 0.1}]
 
