@@ -298,3 +298,49 @@ Edge with the detector running
    within 0.7% at tt and 5.8% at ff_hot. At ss_cold it now finds code 23 against 21 from the
    transistors (8.4%), where the sos_ring edge alone had matched (0.3%). The cause of that
    difference is not known yet.
+
+Drawn core (sos)
+----------------
+
+Wiring of the first floorplan
+   The first floorplan stacked the four amplifiers with every port on its own metal4 spine and
+   a metal3 hop to the trunks, with the v1 and v2 trunks side by side, and Magic extracted
+   263 fF of wiring on v1 and 185 fF on v2, 58 fF of it between the two. The inputs and the
+   output now leave the amplifier on their own metal3 lines straight to the trunks, the input
+   wells are reached by one via on each side of their rings in place of metal2 along the ring,
+   a vss line runs between the inp and inn lines, and the vin_m trunk no longer lies beside v1.
+   The extraction gives 116 fF on v1 and 76 fF on v2, 3 fF of it between them.
+
+Node capacitance of the extracted core
+   The budget of 383 fF a node left 43 fF of C1 and 5 fF of wire load on v1, and the drawn
+   wiring of v1 alone is 116 fF, so the nodes cannot come down to 383 fF. C1 is one unit of
+   3.57 um (21.8 fF), and C2 was set in units of the same size against the schematic at tt. Six
+   units put the edge of the sos_ring bench at alpha 1.915 against 1.963 on the schematic. Five
+   units matched that edge (1.964), but the calibration then found code 19 against 22 and a Q
+   of 1.938 against 2.042, so a matched edge in sos_ring alone does not carry over to the whole
+   circuit at the lower f0 (the cause was not traced further, and the mirror lag, a smaller
+   share of the longer period, is the likely one). With four units the calibration finds code
+   22 and a Q of 1.996 at 950 kHz (cal bench, tt, extracted core), and the sos_ring bench gives
+   an edge of 2.019 and q_ring of 2.34 at alpha 1.5 and 908 kHz, against 2.43 and 970 kHz on
+   the schematic.
+
+Guard rings of the kit's Magic generator
+   With the bottom gate contact left out, the generator pulls the guard ring in, and pSD then
+   encloses the pFET gates by 0.22 um against 0.30 um (pSD.i, and pSD.j on the nMOS side).
+   Wide devices keep both gate contacts and reach their sources and drains with metal3 lines
+   over the device. Devices narrower than 4 um are drawn without the generator's ring, with
+   their own tap ring, their contacts reached on metal1 beside the gate, and metal1 added on
+   the unused gate contact for the minimum area (M1.d).
+
+Kick capacitor below the generator's smallest size
+   The generator draws no cap_cmim under 2 um, so the 1.23 um kick capacitor is drawn in the
+   script. Magic writes a Vmim cut only where the MIM contact is at least 1.14 um wide, and with
+   a smaller contact the top plate was left open (LVS).
+
+Well capacitance that extraction leaves out
+   Magic's extraction for the kit has no nwell junction capacitance, so the extracted core
+   carries none for the input wells, which the wlr_ota schematic puts at 11 fF each (43 um2).
+   Each input device is now split over two wells with their rings, about 85 um2 in all, so in
+   silicon v1 carries roughly 87 fF and v2 roughly 65 fF more than the extracted netlist. This
+   lowers f0 further and moves the ratio of the nodes by about 22 fF, which the edge of the
+   extracted core does not show.
