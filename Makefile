@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CELLS := wlr_ota hair_cell comparator alpha_dac bias aon
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim flow layout setup cal test signoff crossings logic-bench yield clean
+.PHONY: all netlists cosim flow layout plots setup cal test signoff crossings logic-bench yield clean
 all: netlists cosim flow layout
 
 # tools the project needs beside the machine's EDA set (signoff, ngspice, xschem, verilator)
@@ -54,8 +54,12 @@ build/layout/sos.gds: layout/sos.tcl
 doc/sos_layout.png: build/layout/sos.gds doc/layout_png.py
 	$(PYTHON_EXE) doc/layout_png.py $< $@ --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-# wlr_ota as drawn, for the layout check of sos: the schematic's well loads are
-# estimates that the drawn wells replace, and an ideal element can't be compared
+# the datasheet's curves, from the whole signoff run in build/signoff/sutqtrim
+plots:
+	python3 doc/plots.py build/signoff/sutqtrim
+
+# wlr_ota as drawn, for the layout check of sos: the schematic's well loads stand for
+# junctions of the drawn wells, and an ideal element can't be compared
 build/layout/wlr_ota.spice: build/xschem/wlr_ota.spice
 	@mkdir -p $(@D)
 	grep -v -i cparasitic $< > $@

@@ -344,3 +344,11 @@ Well capacitance that extraction leaves out
    silicon v1 carries roughly 87 fF and v2 roughly 65 fF more than the extracted netlist. This
    lowers f0 further and moves the ratio of the nodes by about 22 fF, which the edge of the
    extracted core does not show.
+
+   A cal run at tt of the extracted core with 87 fF added on v1 and 65 fF on v2 (the kit's
+   cparasitic at bp_p and bp_n, a scratch copy of benches/cal.sp run once with
+   ``signoff sim``) calibrated to code 25 and Q 1.998, against code 22 and 1.996 without
+   them, so the trim absorbs the change of node ratio. f0 fell from 950 to 803 kHz, and the
+   active current rose by 0.12 uA with the higher code. The section runs 20% below 1 MHz in
+   silicon until the wiring of v1 and the split wells are cut down, which stands open in
+   signoff/pending.
