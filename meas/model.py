@@ -23,8 +23,8 @@ SOURCES = ["model/qtrim_model_run.sv", "model/qtrim_section.sv", "model/qtrim_ao
 # block decks and the figures that the model takes from each
 BLOCKS = {
     "ota": ("benches/ota.sp", ["ota_vl_half_mv", "ota_vl_mv", "ota_vl_double_mv", "ota_vl_3u_mv"]),
-    "sos_ring": ("benches/sos_ring.sp", ["f0_khz", "edge_alpha_half", "edge_alpha", "edge_alpha_double",
-                                         "kick_ring_mv"]),
+    "sos_ring": ("benches/sos_ring.sp", ["f0_khz", "edge_alpha_half", "edge_alpha", "edge_alpha_double"]),
+    "kick": ("benches/kick.sp", ["kick_ring_mv"]),
     "model_edge": ("benches/model_edge.sp", ["edge_alpha_search"]),
     "model_alpha": ("benches/model_alpha.sp", ["alpha_pedestal", "alpha_lsb", "tail_ua"]),
     "detector": ("benches/detector.sp", ["det_notrip_mv", "det_threshold_mv", "det_trip30_us",
@@ -78,7 +78,7 @@ def parameters(found, scale=1.0):
         ("node_ff", node * 1e15, "sos_ring f0 and ota V_L"),
         ("edge_alpha", ring[edges[scale]], "sos_ring"),
         ("search_edge", search, "model_edge"),
-        ("kick_mv", ring["kick_ring_mv"], "sos_ring"),
+        ("kick_mv", found["kick"]["kick_ring_mv"], "kick"),
         ("threshold_mv", threshold, "detector"),
         ("integrate_us", detector["det_trip30_us"] * (30 / threshold - 1), "detector"),
         ("release_us", detector["det_release_us"], "detector"),

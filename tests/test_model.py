@@ -11,8 +11,8 @@ CASES = Path(__file__).parent / "cases"
 def figures(**changes):
     found = {
         "ota": {"ota_vl_half_mv": 380.0, "ota_vl_mv": 400.0, "ota_vl_double_mv": 420.0, "ota_vl_3u_mv": 440.0},
-        "sos_ring": {"f0_khz": 1000.0, "edge_alpha_half": 1.95, "edge_alpha": 1.96, "edge_alpha_double": 1.97,
-                     "kick_ring_mv": 7.5},
+        "sos_ring": {"f0_khz": 1000.0, "edge_alpha_half": 1.95, "edge_alpha": 1.96, "edge_alpha_double": 1.97},
+        "kick": {"kick_ring_mv": 7.5},
         "model_edge": {"edge_alpha_search": 1.98},
         "model_alpha": {"alpha_pedestal": 1.0, "alpha_lsb": 0.02, "tail_ua": 1.0},
         "detector": {"det_notrip_mv": 16.0, "det_threshold_mv": 25.0, "det_trip30_us": 4.0, "det_release_us": 1.8},
@@ -82,7 +82,7 @@ def test_error_pct_both_orders():
 def tt_table():
     found = figures(ota__ota_vl_half_mv=415.8, ota__ota_vl_mv=435.65, ota__ota_vl_double_mv=461.73,
                     ota__ota_vl_3u_mv=481.8, sos_ring__f0_khz=969.6, sos_ring__edge_alpha=1.9626,
-                    sos_ring__kick_ring_mv=7.5634, detector__det_notrip_mv=20.0, detector__det_threshold_mv=25.0,
+                    kick__kick_ring_mv=7.5634, detector__det_notrip_mv=20.0, detector__det_threshold_mv=25.0,
                     detector__det_trip30_us=3.5073, detector__det_release_us=1.8679)
     return model.parameters(found)
 
