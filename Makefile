@@ -54,9 +54,13 @@ build/layout/sos.gds: layout/sos.tcl
 doc/sos_layout.png: build/layout/sos.gds doc/layout_png.py
 	$(PYTHON_EXE) doc/layout_png.py $< $@ --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-# the datasheet's curves, from the whole signoff run in build/signoff/sutqtrim
-plots:
-	python3 doc/plots.py build/signoff/sutqtrim
+# the datasheet's curves, from the whole signoff run in build/signoff/sutqtrim and
+# runs of the qcode bench at each corner, which no row uses and signoff run leaves out
+plots: setup all
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/sutqtrim.toml qcode --corner $$corner --samples 0 -j 1 --out build/signoff/qcode_$$corner || exit 1; \
+	done
+	python3 doc/plots.py build/signoff/sutqtrim --qcode build/signoff
 
 # wlr_ota as drawn, for the layout check of sos: the schematic's well loads stand for
 # junctions of the drawn wells, and an ideal element can't be compared

@@ -56,7 +56,9 @@ xnext bp_p bp_n next_out next_tail 0 next_supply next_supply 0 wlr_ota
 inext next_supply next_tail 1u
 vnext next_out 0 {vdd/2}
 
-.options method=gear reltol=1e-4 maxord=2
+* on the extracted core one mismatch sample stopped with the time step collapsing in the
+* search; 1 TOhm from every node to ground lets it run, and adds about 1 nA in all
+.options method=gear reltol=1e-4 maxord=2 rshunt=1e12
 .control
 save v(bp_p) v(bp_n) v(cal_done) v(cal_err) v(xdut.pd) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vdd) i(vddd) i(vnext)
 tran 10n 345u 0 20n uic

@@ -37,10 +37,10 @@ def printed(path):
     return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", path.read_text())}
 
 
-def q_code(run, target, source):
+def q_code(runs, target, source):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
     for corner in CORNERS:
-        found = printed(run / "spec" / "qcode" / corner / "command.log")
+        found = printed(runs / f"qcode_{corner}" / "spec" / "qcode" / corner / "command.log")
         codes = sorted(int(name.split("_")[-1]) for name in found if name.startswith("q_code_"))
         if not codes:
             raise SystemExit(f"the qcode run at {corner} printed no q_code figure")
@@ -84,11 +84,12 @@ def q_current(run, target, source):
 def main():
     parser = argparse.ArgumentParser(prog="python3 doc/plots.py")
     parser.add_argument("run", nargs="?", default="build/signoff/sutqtrim", help="signoff run folder")
+    parser.add_argument("--qcode", default="build/signoff", help="folder of the qcode runs, qcode_CORNER")
     parser.add_argument("--source", default="extracted core", help="netlist named in the titles")
     args = parser.parse_args()
     run = Path(args.run)
     calibration(run, HERE / "cal_tt.png", args.source)
-    q_code(run, HERE / "q_code.png", args.source)
+    q_code(Path(args.qcode), HERE / "q_code.png", args.source)
     q_current(run, HERE / "q_it.png", args.source)
 
 

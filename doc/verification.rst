@@ -4,8 +4,16 @@ Verification
 Every figure of the specification is judged by ``signoff run signoff/sutqtrim.toml``, which
 simulates the project's benches at the three corners of the configuration (tt at 1.2 V and
 27 C, ss_cold at 1.08 V and -20 C, ff_hot at 1.32 V and 85 C) and over a fixed-seed set of ten
-mismatch samples at tt where a row asks for it. In this revision every block is simulated from
-its schematic netlist, since no layout exists yet.
+mismatch samples at tt where a row asks for it. The core sos is drawn (layout/sos.tcl), and
+every bench that holds it simulates its extraction by Magic (capacitance only) at every corner
+and on the mismatch set. The other blocks are simulated from their schematic netlists, with the
+kit's junction areas and estimated wire loads. signoff/sos.toml holds the drawn core alone:
+zero DRC errors in the kit's KLayout deck, an LVS match, the row sos_edge on the sos_ring bench,
+and the layout fault. The extraction gives no junction capacitance for the input wells of the
+drawn core, which signoff/pending lists with the run that stands in for it.
+
+The benches active and qcode carry no row, so ``signoff run`` leaves them out. They are run with
+``signoff sim`` for the datasheet (``make plots``).
 
 Benches
 -------
@@ -85,6 +93,15 @@ Benches
      - store_wrong_bits, hold_wrong_bits, err_wrong_bits, sleep_wrong_bits, por_wrong_bits,
        store_settle_us, reset_rail_fraction, iso_max_v, pass_fraction, por_pd_v, leak_vdd_na,
        leak_vddd_na
+   * - kick
+     - deck
+     - sos with its loads at alpha 2.0, a kick on v1
+     - kick_ring_mv (half the swing of v2 in the microsecond after the kick)
+   * - model_alpha
+     - deck
+     - bias and alpha_dac, operating points at every code with the tails held at the section's
+       common source level
+     - alpha_pedestal, alpha_lsb, alpha_inl, tail_ratio, tail_ua
    * - flow
      - command meas.flow, no corners
      - the kit's stock OpenROAD flow on qtrim_ctrl (flow/run.sh, ``make flow``), slow and fast
@@ -286,9 +303,20 @@ tests/faults/backoff_added.patch adds the back-off to the edge in qtrim_ctrl in 
 subtracting it. The logic bench around the model then counts 147 failures, and the row
 logic_bench fails.
 
-tests/faults/kick_cap_wide.patch draws the kick capacitor of sos at 2.23 um square in place of
-1.23 um, which moves the model's kick parameter. The sos_ring bench then reads a kick ring of
-23.7 mV at tt, and the row kick_ring (5 to 12 mV) fails.
+tests/faults/dac_reference_wide.patch draws the dac reference sink of the bias block 0.5 um
+wide, the width of the reference diode beside it, in place of 0.4 um. The dac then takes
+1.0 uA in place of 0.8 uA, and the model's alpha per code grows by a quarter. The model_alpha
+bench reads an alpha step of 0.0249 at tt (run by hand on a patched copy), and the row
+alpha_lsb (0.019 to 0.021) fails.
+
+tests/faults/kick_cap_wide.patch draws the kick capacitor in spice/sos.spice at 2.23 um square
+in place of 1.23 um. It was caught by kick_ring (23.7 mV at tt) while sos was simulated from
+its schematic. Every bench now simulates sos as extracted from layout/sos.tcl, so the slip no
+longer reaches a simulation, and the fault stands as a listed miss in signoff/pending.
+
+tests/faults/input_wells_touching.patch, in signoff/sos.toml, moves one input well of the
+drawn core by 2 um so that it merges with its neighbour. LVS then finds v1 shorted to v2, and
+the layout fault is caught.
 
 Run time
 --------
