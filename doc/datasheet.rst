@@ -2,28 +2,127 @@ sutqtrim datasheet
 ==================
 
 sutqtrim is a second-order band-pass section for a 1 MHz intermediate frequency, on IHP SG13G2
-at 1.2 V, whose Q is calibrated to 2.0 at power-on. Two well-input follower-integrators (FI1,
-FI2) in cascade form the section, and a positive-feedback transconductor (FB), made of two
-copies of the same cell with their tails tied, sets alpha = I_alpha / I_T. With
-tau = C V_L / I_T the band-pass output bp = v1 - v2 follows
+at 1.2 V, whose Q is calibrated to 2.0 at power-on and kept through every power-down. It is
+meant for the duty-cycled wake-up receiver of a low-power radio. Two well-input
+follower-integrators (FI1, FI2) in cascade form the section, and a positive-feedback
+transconductor (FB), made of two copies of the same cell with their tails tied, sets
+alpha = I_alpha / I_T. With tau = C V_L / I_T the band-pass output bp = v1 - v2 follows
 
    bp / vin = tau s / (tau^2 s^2 + (2 - alpha) tau s + 1)
 
 so Q = 1 / (2 - alpha) for ideal cells. The calibration follows Nonvolatile Correction of
-Q-Offsets and Instabilities in Cochlear Filters (Sarpeshkar, Lyon and Mead, sections 2 and 3):
-the search raises alpha until the section oscillates, finds the largest code that does not
+Q-Offsets and Instabilities in Cochlear Filters (Sarpeshkar, Lyon and Mead, sections 2 and 3).
+The search raises alpha until the section oscillates, finds the largest code that does not
 oscillate (the edge), and backs off a fixed number of codes. Since the edge absorbs every
 offset of the cells, the trimmed Q depends only on the back-off and on the ratio of the
-transconductors.
+transconductors, so it holds at every corner and at any I_T.
+
+The IP contains the analog top (sos, bias, alpha_dac, hair_cell, comparator), the always-on
+cell aon on vdd, and the search logic qtrim_ctrl with its kit pin cells on a switched rail,
+vddd_sw, that aon turns off in power-down.
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Source
+     - Function
+   * - wlr_ota
+     - xschem/wlr_ota.sch
+     - well-input wide-linear-range OTA, V_L about 430 mV, used for FI1, FI2 and FB
+   * - sos
+     - spice/sos.spice, layout/sos.tcl
+     - FI1, FI2, FB, C1, C2, kick capacitor, input mute and mid-supply hold
+   * - hair_cell
+     - xschem/hair_cell.sch
+     - gain stage, rectifying follower, mirrored rectifier current
+   * - comparator
+     - xschem/comparator.sch
+     - rectifier current against k I_T on an integrating node, level output trip
+   * - alpha_dac
+     - xschem/alpha_dac.sch
+     - I_alpha = I_T (1.00 + 0.02 code), gate-switched units, three unary MSB segments
+   * - bias
+     - xschem/bias.sch
+     - mirrors of iref; in power-down every gate line is held at a rail
+   * - aon
+     - xschem/aon.sch
+     - pin receivers, sleep latch, rail header, reset hold, isolation, retained register, code
+       mux
+   * - qtrim_ctrl
+     - rtl/qtrim_ctrl.sv
+     - search and back-off on vddd_sw, with the kit's clock gate
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vin
+     - in
+     - vdd
+     - signal input, common mode vdd/2, driven through 10 kOhm; muted while a search runs
+   * - bp_p, bp_n
+     - out
+     - vdd
+     - band-pass output bp = v(bp_p) - v(bp_n) (v1 and v2), each rated for one wlr_ota input
+   * - iref
+     - in
+     - vdd
+     - reference current, 1.0 uA at 27 C, proportional to absolute temperature, into the pin;
+       it must run while cal_busy is high, and may stop once the IP is asleep
+   * - clk
+     - in
+     - vddd_sw
+     - 250 kHz clock; gated inside the logic whenever no search runs
+   * - por_n
+     - in
+     - vdd (aon)
+     - power-on reset, active low, asynchronous; loads the reset values of the retained register
+   * - pd_req
+     - in
+     - vdd (aon)
+     - power-down request, active high; a wake-up is pd_req falling
+   * - cal_req
+     - in
+     - vddd_sw
+     - a new search on a rising edge while pd_req is low, counted only after cal_req has been
+       seen low since the logic's reset
+   * - cal_busy, cal_done, cal_err
+     - out
+     - vdd (aon)
+     - search running, a search has ended, the last search ended outside the accepted edges
+   * - vdd
+     - supply
+     -
+     - analog and always-on supply, 1.08 to 1.32 V
+   * - vddd
+     - supply
+     -
+     - logic supply at the level of vdd; aon switches it onto vddd_sw
+   * - vss
+     - ground
+     -
+     -
+
+Between aon and qtrim_ctrl the IP carries vddd_sw, logic_reset_n, done_kept and logic_pd_req
+towards the logic, and trial[5:0], busy, store, kick, mute, sleep and err back into aon. trip
+runs from the comparator to the logic. None of these leaves the IP.
 
 Operation
 ---------
 
-At power-on, por_n loads the reset code C_NOM. When por_n is released the logic synchronises
-the release, waits two cycles for the bias, and runs six search steps from the MSB. Each step
-takes 9 cycles of the 250 kHz clock:
+At power-on, por_n clears the sleep latch and loads the retained register (code 22, done 0,
+err 0). With done low, the logic starts a search as soon as its own reset is released. It
+synchronises the release, waits for the bias, and runs six steps from the MSB, each of 9
+cycles of the 250 kHz clock:
 
-.. list-table::
+.. list-table:: Search step
    :header-rows: 1
 
    * - Cycles
@@ -34,26 +133,65 @@ takes 9 cycles of the 250 kHz clock:
      - code 0 (alpha 1.00), kick low; any oscillation dies
    * - 1
      - trial
-     - the trial code (result so far with the step's bit set) is applied and the DAC gate line
-       settles
+     - the trial code (result so far with the step's bit set) reaches the DAC through the code
+       mux, and the DAC gate line settles
    * - 7
      - window
      - kick high (an 8 mV ring at v2); trip is sampled in the last 4 cycles, and a trip clears
        the bit
-   * - 1 (after the sixth step)
-     - load
-     - code = edge - N_B, with the section quenched
+   * - 3 (after the sixth step)
+     - finish
+     - quench, the final code edge - N_B, then a one-cycle store strobe that writes the
+       retained register
 
-The input is muted while a search runs, and the oscillation detector (hair_cell and comparator)
-is powered only then. The code register keeps its value through power-down, so a wake-up
-needs no search. A rising cal_req while pd_req is low starts a new search. A pd_req raised
-during a search takes effect when the search ends.
+The input is muted and the oscillation detector (hair_cell and comparator) powered only while
+busy is high. A search whose edge lies outside the accepted range sets err and keeps the code
+that the register held. done and err are written at the end of every search, the code only when
+err is low.
+
+pd_req raised outside a search makes the logic request sleep at once. aon then sets its sleep
+latch, which raises pd for the analog blocks, turns off the rail header and holds the logic's
+reset. A pd_req raised during a search takes effect when the search ends. When pd_req falls,
+aon clears the latch without a clock, pd falls, and the DAC takes the retained code, so the
+section settles in a few microseconds and no search runs. The logic's reset stays low until
+vddd_sw is good again, and aon reads the logic's outputs as inactive until the logic has
+released its own reset. A wake-up finds done high in the register, so the logic returns to idle.
 
 iref must run while cal_busy is high. A reference stopped with pd_req in the middle of a search
 leaves the later trials without bias, so they read as quiet and a wrong code is stored with no
-error. The reference may stop once pd rises.
+error.
 
-.. list-table:: Search constants
+Registers
+---------
+
+The retained register sits in aon, on vdd, and keeps its value through power-down. Everything
+in qtrim_ctrl is lost when vddd_sw is off and returns through its reset.
+
+.. list-table:: Retained register
+   :header-rows: 1
+
+   * - Field
+     - Bits
+     - Reset (por_n)
+     - Written
+     - Read
+   * - code
+     - 6
+     - 22
+     - at the store strobe of a search without error
+     - by the DAC through the mux while busy is low
+   * - done
+     - 1
+     - 0
+     - set at every store strobe
+     - cal_done, and done_kept to the logic while awake
+   * - err
+     - 1
+     - 0
+     - at every store strobe
+     - cal_err
+
+.. list-table:: Search constants (rtl/qtrim_ctrl.sv)
    :header-rows: 1
 
    * - Name
@@ -61,222 +199,566 @@ error. The reference may stop once pd rises.
      - Meaning
    * - C_NOM
      - 22
-     - reset code, alpha = 1.44 before trim, the trimmed code at tt
+     - reset code, alpha 1.44 before trim, the trimmed code at tt
    * - N_B
      - 28
-     - back-off in codes (delta alpha 0.56)
+     - back-off in codes (alpha 0.56)
    * - accepted edges
      - 28 to 58
-     - outside, cal_err is set; below 28 the code saturates at 0, and above 58 the trimmed
-       I_alpha / I_T would pass 1.6, where a saturated oscillation no longer decays
+     - outside, err is set; above 58 the trimmed I_alpha / I_T would pass 1.6, where a
+       saturated oscillation no longer decays
    * - DAC
      - I_alpha = I_T (1.00 + 0.02 code)
      - 6 bits, binary LSBs, three unary MSB segments of 16 units
 
-An edge of 63 (no trip at all) sets cal_err and keeps the previous code.
+Timing
+------
 
-Pins
-----
+Times are in cycles of the 250 kHz clock (4 us) unless given in microseconds. Measured figures
+are the worst over the corners in the run named under Results.
 
-.. list-table:: sutqtrim_afe
+.. list-table::
    :header-rows: 1
 
-   * - Pin
-     - Direction
-     - Function
-   * - vin
-     - in
-     - signal input, common mode vdd/2, driven through 10 kOhm
-   * - bp_p, bp_n
-     - out
-     - band-pass output bp = v(bp_p) - v(bp_n) (v1 and v2), each loaded by one wlr_ota input
+   * - Interval
+     - Design
+     - Measured
+   * - por_n released to cal_done
+     - 2 cycles of reset synchroniser, 2 of settle, 6 steps of 9, quench, final code and store:
+       60 cycles, 240 us
+     - 240 us at every corner
+   * - last search step to bp within 1 mV of its mean
+     - mute falls two cycles after the store strobe, and the input then settles
+     - 10.1 to 10.6 us
+   * - store strobe after the final code
+     - 1 cycle
+     - the retained register settles 8.5 to 12.9 ns after the strobe rises (aon bench)
+   * - pd_req falling to pd falling
+     - no clock edge (aon)
+     - gates only
+   * - pd_req falling to the gain at 1 MHz within 1 dB of its final value
+     - bias restart about 1 us, filter settling
+     - 4 us at every corner (wake bench)
+   * - pd_req falling to the logic's reset released
+     - aon holds the reset until vddd_sw is good, then the logic's two-flop synchroniser
+     - 21 to 27 ns, with vddd_sw at 95% of vddd or more (aon bench), then 2 cycles
+   * - pd_req rising to pd rising, outside a search
+     - no clock edge (the logic's sleep request is combinational)
+     - gates only
+   * - pd_req rising during a search
+     - pd rises when the search ends
+     - pd stays below 16 mV through the search (wake bench)
+
+Operating point
+---------------
+
+.. list-table:: tt, 27 C, 1.2 V
+   :header-rows: 1
+
+   * - Quantity
+     - Value
    * - iref
-     - in
-     - reference current, 1.0 uA at 27 C, proportional to absolute temperature, into the pin;
-       it must run while cal_busy is high
-   * - code5 .. code0
-     - in
-     - alpha code from qtrim_ctrl
-   * - kick, mute, pd
-     - in
-     - kick of the search, input mute during a search, power-down (active high)
-   * - trip
-     - out
-     - high while the section oscillates above the detector threshold
-   * - vdd, vss
-     - supply
-     - 1.08 to 1.32 V
+     - 1.0 uA at 27 C, PTAT, from the radio
+   * - I_T of each follower-integrator
+     - 1.0 uA (0.8 uA reference mirrored by 1.25)
+   * - linear range V_L of wlr_ota
+     - 436 mV at 1 uA (ota bench, schematic)
+   * - node capacitance of v1 and v2
+     - about 400 fF each, from the extracted core's f0 and V_L (model bench)
+   * - f0 after trim
+     - 950 kHz (cal bench, extracted core)
+   * - edge of oscillation
+     - alpha 2.019 (sos_ring bench, extracted core), code about 50
+   * - trimmed code at tt, alpha
+     - 22, alpha 1.44
+   * - kick
+     - 7.4 mV ring at v2 (kick bench)
+   * - detector threshold
+     - 20 to 25 mV peak at v2 at 1x I_T, scaled with I_T
 
-.. list-table:: qtrim_ctrl
+Supply current
+--------------
+
+Both supplies are counted: vdd (analog blocks and aon) and vddd (the logic and its pin cells
+behind the rail header). The awake figure adds the idle current of the routed logic (its netlist
+from the OpenROAD flow, in the kit's cell transistors, clock gate closed and clock running),
+which the whole-circuit decks leave out because the logic runs in Verilator there.
+
+.. list-table::
    :header-rows: 1
 
-   * - Port
-     - Direction
-     - Function
-   * - clk
-     - in
-     - 250 kHz bench clock; gated off inside the block whenever no search runs
-   * - por_n
-     - in
-     - asynchronous power-on reset, active low
-   * - pd_req, cal_req
-     - in
-     - power-down request, and a new search on its rising edge while pd_req is low
-   * - trip
-     - in
-     - from the comparator, through a two-flop synchroniser
-   * - code[5:0], kick, mute, pd
-     - out
-     - to the analog top; outside a search pd = pd_req without a clock edge
-   * - cal_busy, cal_done, cal_err
-     - out
-     - search running, search complete, edge outside the accepted range
+   * - Condition
+     - Value
+     - Source
+   * - awake and idle after calibration, tt, code 22
+     - 9.570 uA (vdd 9.463 uA, pin cells 0.013 uA, routed logic 0.094 uA)
+     - cal bench, extracted core
+   * - analog top at code 22 and at code 30 (top of the accepted range), tt
+     - 9.44 and 9.76 uA, so the IP draws about 9.89 uA at code 30
+     - active bench (``signoff sim signoff/sutqtrim.toml active --corner tt``)
+   * - asleep, ff_hot, bench clock running
+     - 160.8 nA (vdd 160.2 nA, vddd 0.69 nA)
+     - wake bench, extracted core
+   * - aon alone asleep, ff_hot
+     - 16.9 nA from vdd, 0.69 nA through the off header
+     - aon bench, schematic
+
+The routed logic's idle current is mostly its clock tree ahead of the clock gate, which runs
+while the IP is awake.
+
+Output at sleep and wake
+------------------------
+
+While the IP sleeps, v1 and v2 are no longer driven and drift apart, so the next stage sees a
+transient on bp at each sleep and at each wake. The figures are the worst over the corners of
+the wake bench, about bp's settled mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - At
+   * - drift of bp over a sleep
+     - 362 mV
+     - ff_hot
+   * - step of bp at a wake
+     - 365 mV
+     - ff_hot
+   * - time after a wake until bp stays within 1 mV of its mean
+     - 7.9 us
+     - ss_cold
 
 Results
 -------
 
-Figures come from the schematic netlists in the signoff run of .ci/run on a clean clone of
-commit 15441c4 (``signoff run signoff/sutqtrim.toml``), at tt (1.2 V, 27 C), ss_cold (1.08 V,
--20 C) and ff_hot (1.32 V, 85 C). The rows with their limits are in README.md. No layout exists
-yet, so no figure is from an extracted netlist.
+The figures below come from the signoff run of .ci/run on a clean clone of commit d214002
+(``signoff run signoff/sutqtrim.toml``), at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and
+ff_hot (1.32 V, 85 C), and over ten fixed-seed mismatch samples at tt where a row asks for it.
+Every bench that holds sos simulates its extraction (extracted core); the other blocks are
+simulated from their schematics. The table is written by ``python3 doc/rows.py`` from that run.
+The worst figure is the one nearest its limit, and a negative margin is a miss.
 
-.. list-table:: Whole circuit
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - Margin
+     - Bench
+   * - q_cal_tt
+     - 1.7 to 2.3
+     - 1.997
+     - tt
+     - 0.297
+     - cal
+   * - q_cal
+     - 1.7 to 2.3
+     - 1.932
+     - ss_cold
+     - 0.232
+     - cal
+   * - q_cal_mismatch
+     - 1.7 to 2.3
+     - 1.767
+     - tt sample 3
+     - 0.0674
+     - cal
+   * - q_half_it
+     - 1.65 to 2.35
+     - 1.809
+     - ff_hot
+     - 0.159
+     - wake
+   * - q_double_it
+     - 1.65 to 2.35
+     - 2.146
+     - ff_hot
+     - 0.204
+     - wake
+   * - cal_time
+     - at most 300 us
+     - 240
+     - ss_cold
+     - 60
+     - cal
+   * - wake_settle
+     - at most 10 us
+     - 4
+     - tt
+     - 6
+     - wake
+   * - quiet_after_search
+     - at most 50 us
+     - 10.56
+     - ss_cold
+     - 39.4
+     - cal
+   * - i_active
+     - at most 10 uA
+     - 9.57
+     - tt
+     - 0.43
+     - cal
+   * - i_powerdown
+     - at most 300 nA
+     - 160.8
+     - ff_hot
+     - 139
+     - wake
+   * - fi_stability
+     - at least 60 deg
+     - 86.93
+     - ff_hot
+     - 26.9
+     - loops
+   * - detector_stability
+     - at least 45 deg
+     - 61.25
+     - tt
+     - 16.2
+     - loops
+   * - thd (stretch)
+     - at most 2 %
+     - 0.1494
+     - tt
+     - 1.85
+     - thd
+   * - noise (stretch)
+     - at most 300 uV rms
+     - 2174
+     - ff_hot
+     - -1.87e+03
+     - noise
+   * - model_agreement
+     - at most 10 %
+     - 9.359
+     - ff_hot
+     - 0.641
+     - model
+   * - logic_bench
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - logic
+   * - logic_reset
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - logic
+   * - flow_violations
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - flow
+   * - flow_setup_slack
+     - at least 0 ns
+     - 1998
+     - tt
+     - 2e+03
+     - flow
+   * - flow_hold_slack
+     - at least 0 ns
+     - 0.14
+     - tt
+     - 0.14
+     - flow
+   * - dac_settle
+     - at most 2 us
+     - 0.9845
+     - ss_cold
+     - 1.02
+     - dac
+   * - dac_monotonic
+     - at least -0.5 LSB
+     - -0.03461
+     - ff_hot
+     - 0.465
+     - dac
+   * - bias_wake
+     - at most 2 us
+     - 1
+     - ff_hot
+     - 1
+     - biasing
+   * - edge_over_it
+     - at most 0.03
+     - 0.0227
+     - ff_hot
+     - 0.0073
+     - sos_ring
+   * - detector_quiet
+     - at least 12 mV
+     - 20
+     - tt
+     - 8
+     - detector
+   * - detector_ready
+     - at most 16 us
+     - 4.098
+     - ss_cold
+     - 11.9
+     - detector
+   * - detector_wake_quiet
+     - at most 0.3 V
+     - 0.0001687
+     - ff_hot
+     - 0.3
+     - detector
+   * - detector_clipped
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - clipped
+   * - detector_release
+     - at most 3 us
+     - 2.521
+     - ss_cold
+     - 0.479
+     - detector
+   * - alpha_lsb
+     - 0.019 to 0.021
+     - 0.01995
+     - ff_hot
+     - 0.000946
+     - model_alpha
+   * - kick_ring
+     - 5 to 12 mV
+     - 6.894
+     - ss_cold
+     - 1.89
+     - kick
+   * - pd_held_in_search
+     - at most 0.1 V
+     - 0.01637
+     - ff_hot
+     - 0.0836
+     - wake
+   * - q_retained_warming
+     - 1.7 to 2.3
+     - 2.251
+     - ss_cold
+     - 0.0492
+     - retained
+   * - q_retained_cooling
+     - 1.7 to 2.3
+     - 2.178
+     - ff_hot
+     - 0.122
+     - retained
+   * - aon_store
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - aon
+   * - aon_store_hold
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - aon
+   * - aon_store_err
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - aon
+   * - aon_sleep_retention
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - aon
+   * - aon_por_state
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - aon
+   * - aon_store_settle
+     - at most 1 us
+     - 0.01287
+     - ss_cold
+     - 0.987
+     - aon
+   * - aon_reset_rail
+     - at least 0.9
+     - 0.9507
+     - ff_hot
+     - 0.0507
+     - aon
+   * - aon_isolation
+     - -0.1 to 0.1 V
+     - 0.001581
+     - ff_hot
+     - 0.0984
+     - aon
+   * - aon_pass
+     - at least 0.9
+     - 0.9997
+     - ff_hot
+     - 0.0997
+     - aon
+   * - aon_por_in_sleep
+     - -0.1 to 0.1 V
+     - 0.006575
+     - ff_hot
+     - 0.0934
+     - aon
+   * - aon_leakage
+     - at most 40 nA
+     - 16.94
+     - ff_hot
+     - 23.1
+     - aon
+   * - aon_header_leakage
+     - at most 5 nA
+     - 0.6891
+     - ff_hot
+     - 4.31
+     - aon
+
+Every row is met. The thinnest margins are model_agreement at ff_hot (9.36% against 10%),
+q_retained_warming at ss_cold (2.25 against 2.3) and q_half_it at ff_hot (1.81). The noise stretch row is missed by a factor of five to seven,
+because the well-input cells have a linear range near 430 mV and the nodes hold about 400 fF.
+Over the ten mismatch samples at tt the trimmed Q lies between 1.77 and 2.10. The trimmed code
+is 22 at tt and ss_cold and 23 at ff_hot, and calibration takes 60 clock cycles at every
+corner.
+
+.. list-table:: Whole circuit, extracted core
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Q before trim (code 22)
-     - 2.09
-     - 2.07
-     - 2.03
-   * - Q after trim
-     - 2.04
-     - 1.94
-     - 2.13
+   * - Q before trim (code 22) and after trim
+     - 1.97, 2.00
+     - 1.88, 1.93
+     - 1.91, 2.02
    * - trimmed code
      - 22
-     - 21
-     - 24
+     - 22
+     - 23
    * - f0 after trim (kHz)
-     - 1009
-     - 831
-     - 1175
+     - 950
+     - 781
+     - 1099
    * - Q at 0.5x and 2x I_T, retained code
-     - 2.00, 2.10
-     - 1.92, 1.98
-     - 2.01, 2.27
-   * - Q with the code found at the other end of the temperature and supply range (found cold,
-       found hot)
-     - 2.03, 1.96
-     - 2.05, 1.91
-     - 2.00, 2.02
-   * - gain within 1 dB after wake (us)
-     - 4
-     - 3
-     - 4
-   * - bp within 1 mV after the search (us)
-     - 2.0
-     - 2.4
-     - 1.7
-   * - analog supply current, active (uA)
-     - 10.03
-     - 7.88
-     - 13.06
-   * - analog supply current, asleep (nA)
-     - 6.9
-     - 0.9
-     - 149
-   * - logic pin buffers on vddd, asleep (nA)
-     - 13.8
-     - 2.3
-     - 185
-   * - THD, 20 mV peak at 1 MHz (%)
-     - 0.21
-     - 0.14
-     - 0.20
-   * - output noise, 0.2 to 5 MHz, .noise estimate (uV rms)
-     - 1880
-     - 1617
-     - 2237
+     - 1.97, 2.04
+     - 1.92, 1.97
+     - 1.81, 2.15
+   * - f0 at 0.5x and 2x I_T (kHz)
+     - 506, 1751
+     - 409, 1469
+     - 585, 2002
+   * - Q with the code found at the other end of the temperature and supply range (found
+       cold, found hot)
+     - 2.23, 2.04
+     - 2.25, 2.04
+     - 2.20, 2.18
 
-Over the ten mismatch samples at tt the trimmed Q lies between 1.81 and 2.13. The active
-current is the row's figure at tt only. At the top of the accepted range (code 30, I_alpha/I_T
-of 1.6) the feedback cells draw about 0.3 uA more than at the typical code 22. The noise is far
-above the 300 uV rms stretch row, because the well-input cells have a linear range near 430 mV
-and the node capacitance is only 383 fF.
+Real-number model
+-----------------
 
-.. list-table:: Blocks
+The model (model/qtrim_section.sv) integrates the section's two state equations with a fixed
+step of 5 ns, with tanh transconductors that saturate FI1 at I_T and FB at I_alpha, V_L of each
+cell at its own tail current, the edge of the extracted core and the kick measured on
+transistors, and the hair cell and comparator as a threshold on the integrated rectified slope
+of v2 with its release. The same rtl/qtrim_ctrl.sv drives it through a behavioural aon. The
+model bench takes every parameter from block runs at the corner and prints it with the run that
+gave it, and calibrates the whole circuit on transistors at the same corner.
+
+.. list-table:: Model against the transistors (model bench, extracted core)
    :header-rows: 1
 
-   * - Figure
-     - Bench
-     - Value over the corners
-   * - wlr_ota linear range V_L at 1 uA
-     - ota (run by hand, ``signoff sim signoff/sutqtrim.toml ota``)
-     - 421 to 470 mV (tt 436 mV)
-   * - wlr_ota DC gain, systematic offset
-     - ota
-     - 32.0 to 33.1 dB, -3.6 to -13.8 mV
-   * - edge of oscillation, alpha, at 0.5x, 1x and 2x I_T
-     - sos_ring
-     - 1.955, 1.963, 1.971 (tt); 2.001, 1.985, 1.979 (ff_hot)
-   * - follower-integrator phase margin
-     - loops
-     - 86.9 to 87.5 deg
-   * - detector loop phase margin
-     - loops
-     - 61.2 to 62.8 deg
-   * - detector threshold at v2, 1x I_T
-     - detector
-     - 25 mV (tt, ss_cold), 30 mV (ff_hot)
-   * - detector: largest ring that never trips
-     - detector
-     - 20 mV peak at v2
-   * - detector release after the ring stops
-     - detector
-     - 1.3 to 2.5 us
-   * - delay that the detector's power-up adds to a decision
-     - detector
-     - 2.0 to 4.1 us (the first kick comes 16 us after mute rises)
-   * - rail-clipped trials (codes 56, 60, 63) that read quiet
-     - clipped
-     - none; the clipped ring runs at 624 to 855 kHz
-   * - alpha_dac gate-line settling, code 0 to 63
-     - dac
-     - 0.81 to 0.82 us
-   * - alpha_dac smallest step less one LSB
-     - dac
-     - -0.027 LSB
-   * - bias restart after pd falls
-     - biasing
-     - 0.82 to 1.00 us
+   * - Corner
+     - Code, model and transistors
+     - Q, model
+     - Q, transistors
+     - Difference
+   * - tt
+     - 23, 22
+     - 1.903
+     - 1.997
+     - 4.69%
+   * - ss_cold
+     - 24, 22
+     - 1.931
+     - 1.932
+     - 0.07%
+   * - ff_hot
+     - 23, 23
+     - 1.832
+     - 2.021
+     - 9.36%
+
+The model's Q at the same code falls short of the transistors' at ff_hot, where the mirror lag
+of wlr_ota, which the model folds into one edge figure, grows with the faster corner.
+
+Calibration yield
+-----------------
+
+YIELDTEXT
+
+Drawn core
+----------
+
+sos is drawn by layout/sos.tcl in Magic from the kit's device generators (``make layout``). The
+input devices of FI1, FI2, FB1 and FB2 are each split over two wells in ABBA order, with dummy
+wells at both ends, the mirrors sit in matched pairs, and C1 and C2 are interleaved cap_cmim
+units of 3.57 um with the kick capacitor beside C1. The core measures 10,410 um2. signoff/sos.toml
+holds it alone with zero DRC errors, an LVS match and the row sos_edge (edge 2.019, 2.028 and
+2.037 at tt, ss_cold and ff_hot).
+
+.. figure:: sos_layout.png
+
+   The drawn core, from build/layout/sos.gds (``make doc/sos_layout.png``).
+
+Magic extracts 116 fF of wiring on v1 and 75 fF on v2, so the two nodes are not routed alike;
+C2 was sized in units against the calibration at tt to balance them. The extraction carries no
+junction capacitance for the input wells, about 87 fF on v1 and 65 fF on v2. A calibration at tt
+with those loads added gave Q 1.998 at code 25, so the trim absorbs them, but f0 fell to
+803 kHz. Both stand open in signoff/pending.
+
+Plots
+-----
 
 .. figure:: cal_tt.png
 
-   Power-on calibration at tt: bp and the code driven by qtrim_ctrl (whole circuit, schematic).
-   The ring in reset is Q before trim, the bursts are trial codes above the edge, and the last
-   ring is Q after trim. Made by doc/plots.py from the cal run at tt of the signoff run above.
+   Power-on calibration at tt: bp and the code at the DAC (whole circuit, extracted core). The
+   ring in reset is Q before trim, the bursts are trial codes above the edge, and the last ring
+   is Q after trim. Made by doc/plots.py from the cal run at tt of the signoff run above.
 
-.. figure:: q_corners.png
+.. figure:: q_code.png
 
-   Trimmed Q at 1x, 0.5x and 2x I_T at each corner, and the ten mismatch samples at tt (whole
-   circuit, schematic). Made by doc/plots.py from the same signoff run.
+   Q against code of sos with bias and alpha_dac, from the ring-down of a 40 mV step (extracted
+   core). Made by doc/plots.py from the qcode runs of ``make plots`` on commit d214002.
+
+.. figure:: q_it.png
+
+   Q at 0.5x, 1x and 2x I_T from the code calibrated at 1x and retained through power-down, at
+   each corner, and the ten mismatch samples at tt (whole circuit, extracted core). Made by
+   doc/plots.py from the signoff run above.
 
 Limitations
 -----------
 
 The items below stand in signoff/pending, which CI prints.
 
-- The supply rows do not count the logic itself yet. The logic runs in Verilator, and only its
-  pin buffers are kit transistors, so i_active and i_powerdown wait for the routed logic netlist
-  simulated in the kit's cell transistors. The analog share alone is 10.03 uA at tt, over the
-  10 uA row, because centring Q takes a trimmed I_alpha/I_T of 1.44, and because the bias sinks
-  of the hair cell and comparator stop only with pd, so about 1 uA feeds a detector that is
-  powered down outside a search. Asleep at ff_hot the analog blocks draw 149 nA and the pin
-  buffers 185 nA, so the 300 nA row is likely to miss until the logic and its pin cells sit
-  behind the switched rail of aon.
-- The noise stretch row is missed by a factor of five to seven.
-- aon, the layout of sos, the real-number model, the OpenROAD flow of qtrim_ctrl and the faults
-  that depend on them are not built yet. The logic bench runs around a behavioural section.
+- v1 and v2 are not routed alike, so equal node capacitance within 1% is not shown.
+- The extraction gives no junction capacitance for the input wells. With it, f0 at tt falls to
+  about 800 kHz, so the core's wiring and wells must shrink before f0 holds 1 MHz at the
+  current budget.
+- The planted kick capacitor fault patches the schematic of sos, which no bench simulates since
+  the core is drawn, so it is no longer caught.
+
+The noise stretch row is missed. The routed logic's idle current, 94 nA at tt, is mostly its
+clock tree ahead of the clock gate.

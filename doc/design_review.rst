@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the
 plan. Each finding below was shown with a failing case, checked against the plan's numbers and
 the kit's files, and fixed in the plan. No requirement was eased. The last column gives the
-state of the test or run that covers the finding in this revision of the project.
+state of the test or run that covers the finding in this revision of the project. Figures
+without a named run come from the signoff run of .ci/run on a clean clone of commit d214002,
+in which every bench that holds sos simulates its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,8 @@ state of the test or run that covers the finding in this revision of the project
      - The trial code is applied one cycle before the kick, the kick returns low only in the
        quench, and the DAC reference is 1 uA so the line settles within 2 us at ss_cold.
      - dac bench (dac_settle_us at ss_cold); cal bench (q_after, cal_time_us)
-     - met on the schematic (0.82 us at ss_cold, 0.90 us at the crossings)
+     - met: 0.98 us at ss_cold (0.90 us at the crossings in an earlier revision, with a 1 uA
+       reference)
    * - R2
      - The rectifying follower of the hair cell has its pole near f0 at the 25 mV threshold. With
        the loop gain needed to cross the rectifiers' dead zone the loop has 12 degrees of phase
@@ -33,7 +36,7 @@ state of the test or run that covers the finding in this revision of the project
      - A gain stage of about 8 ahead of the rectifiers, so they work at about 200 mV. The loop is
        measured at the rectifier current of a threshold-level signal.
      - loops bench (det_pm_deg); detector bench at 1 MHz
-     - met on the schematic (61.2 deg, 61.4 deg at the crossings)
+     - met: 61.2 deg (61.4 deg at the crossings in an earlier revision)
    * - R3
      - The one-sided decision offset centred the trimmed alpha at 1.505. With the lower gm/I of
        an FB cell carrying 1.5 to 2 times the FI current and the drift at 0.5x and 2x I_T, alpha
@@ -42,8 +45,8 @@ state of the test or run that covers the finding in this revision of the project
      - N_B = 26. FB is two wlr_ota cells with tails tied, so each runs at the FI current density
        at the edge. Inversion coefficient 0.05 or less at 2x I_T.
      - wake bench (q_half_it, q_double_it); cal bench (q_after)
-     - met on the schematic with N_B = 28, after the mirrors of wlr_ota moved into weak
-       inversion: 1.92 to 2.27 at 0.5x and 2x I_T, q_after 1.94 to 2.13
+     - met with N_B = 28, after the mirrors of wlr_ota moved into weak inversion: 1.81 to
+       2.15 at 0.5x and 2x I_T, q_after 1.93 to 2.02
    * - R4
      - The alpha-gain mismatch line ignored V_L mismatch. Meeting it worst-case needs 76 um2
        input devices whose gate capacitance halves f0.
@@ -51,14 +54,15 @@ state of the test or run that covers the finding in this revision of the project
      - Random terms add by RSS (alpha-gain sigma 2.5%), gate and load capacitance count in C,
        and v1 and v2 carry equal capacitance within 1%.
      - cal bench over the 10-sample mismatch set (q_cal_mismatch); model yield
-     - q_cal_mismatch met on the schematic (1.81 to 2.13); the model is not built
+     - q_cal_mismatch on the extracted core: 1.77 to 2.10; model yield over 1000 draws at tt:
+       YIELD
    * - R5
      - bp is DC-coupled and carries FI2's offset. "bp below 1 mV" is then never true, and a
        2 mV baseline turns the decrement of a Q = 2 ring into Q of about 8.
      - serious
      - Q and the quiet time are measured about bp's settled mean, with a 40 mV step.
      - tests/test_meas.py (ring-down and quiet time with a DC offset); cal bench
-     - tests pass; quiet_us 1.7 to 2.4 us
+     - tests pass; quiet_us 10.1 to 10.6 us
    * - R6
      - The kit's Liberty gives 1 to 3 nA a flop at ff and 85 C, so 30 flops and 100 gates keep
        150 to 250 nA in power-down against a 100 nA share.
@@ -66,8 +70,8 @@ state of the test or run that covers the finding in this revision of the project
      - The share is split analog 100 nA and logic 150 nA, with the logic share simulated from
        the routed netlist in the kit's cell transistors at ff_hot.
      - wake bench (i_pd_na)
-     - analog share 149 nA at ff_hot; the routed logic netlist is not built, so the row is
-       open; qtrim_ctrl has 29 flops against the 24 planned
+     - superseded by the switched rail (second round); i_pd_na 160.8 nA at ff_hot with the logic
+       behind the header; qtrim_ctrl has 29 flops against the 24 planned
    * - R7
      - A clock running in power-down costs about 8 nA a flop at 250 kHz.
      - serious
@@ -75,13 +79,15 @@ state of the test or run that covers the finding in this revision of the project
        measured with the bench clock running.
      - wake bench (i_pd_na); logic bench
      - the logic bench checks that the gated clock stays still while idle; the routed
-       netlist is not built
+       logic's idle current with the clock running is 94 nA at tt (cal bench), most of it the
+       clock tree ahead of the gate
    * - R8
      - The stock flow fills with decap cells that leak about 260 nA at 60% utilisation.
      - serious
      - FILL_CELLS without decaps; leakage from the routed netlist.
      - flow bench; wake bench
-     - flow not built
+     - flow bench: FILL_CELLS without decaps, 0 violations, slack 1997.77 ns setup and 0.14 ns
+       hold
    * - R9
      - cal_req while asleep searches with the analog off and retains code 38 (Q near 8);
        pd_req during a search powers the analog down mid-search.
@@ -96,7 +102,7 @@ state of the test or run that covers the finding in this revision of the project
      - minor
      - Outside a search pd = pd_req combinationally; wake time counts from pd_req falling.
      - wake bench (gain_settle_us); logic bench
-     - gain_settle_us 3 to 4 us on the wake bench; the logic bench checks that pd follows
+     - gain_settle_us 4 us on the wake bench; the logic bench checks that pd follows
        pd_req without a clock edge
    * - R11
      - A saturated oscillation grows when I_alpha/I_T > 1.618, and an edge at code 50 or above
@@ -122,7 +128,7 @@ state of the test or run that covers the finding in this revision of the project
      - minor
      - The expected figure is recorded; the stretch row may stay unmet.
      - noise bench (vn_uv, stretch)
-     - missed, 1617 to 2237 uV rms (the linear range is 420 to 470 mV, not 160 mV)
+     - missed, 1582 to 2174 uV rms (the linear range is 420 to 470 mV, not 160 mV)
 
 Second round: the switched logic domain
 ---------------------------------------
@@ -130,9 +136,9 @@ Second round: the switched logic domain
 The plan's third revision moves the logic onto a switched rail behind an always-on cell, aon,
 because the logic's kit cells leak about 1.06 uA at ff, 1.32 V and 85 C. A second reading of
 that plan, with the built design beside it, gave the findings below. aon, the switched rail and
-the routed logic are built. The logic bench runs around a behavioural model of aon, the cal and
-wake benches run aon's transistors, and aon's own block bench is not built yet (signoff/pending,
-aon).
+the routed logic are built. The logic bench runs around a behavioural model of aon and the
+real-number model of the section, the cal and wake benches run aon's transistors, and aon's own
+block bench (benches/aon.sp) covers its store timing, reset hold, isolation and leakage.
 
 .. list-table::
    :header-rows: 1
@@ -155,13 +161,16 @@ aon).
      - logic bench with every flop unknown at each sleep; wake bench with the pin cells on the
        switched rail
      - logic bench: met (every flop forced unknown at each sleep, none unknown when
-       isolation opens); wake bench with the pin cells on vddd_sw: run
+       isolation opens); aon bench: the logic's reset is released with vddd_sw at 95% of vddd
+       or more at every corner (93.8% at the crossings), and the forced outputs stay below
+       2 mV until then
    * - P2
      - The sleep latch has no power-on state, so it can power up set and no search ever runs.
      - serious
      - por_n clears the sleep latch, reset dominant.
      - cal bench from the supply ramp at every corner; logic bench (por_n during sleep)
-     - logic bench (por_n during sleep): met; cal bench from the ramp: run at every corner
+     - logic bench (por_n during sleep): met; aon bench (por_n in a sleep clears pd): met at
+       every corner; cal bench from the supply ramp: met at every corner
    * - P3
      - A latch transparent while load is high cannot keep the previous code after a failed
        search, and on a good search its enable races the data.
@@ -170,15 +179,16 @@ aon).
        stable, the code only on a search without error; a mux feeds the trial code while busy.
      - logic bench (a failed search after a good one keeps the good code); aon bench (store
        timing at ss_cold and ff_hot)
-     - logic bench: met; aon block bench: not built
+     - logic bench: met; aon bench: every store, hold and err case read back with no wrong
+       bit at every corner and crossing, written within 17 ns of the strobe
    * - P4
      - The power-down budget left out the 17 kit pin cells on vddd, 189 nA at ff_hot.
      - serious
      - The pin cells sit behind the header, and pd_req and por_n enter aon through
        long-channel receivers.
      - wake bench (i_pd_na, both supplies)
-     - wake bench: the pin cells draw 0.7 nA through the off header at ff_hot, and i_pd_na
-       is 170 nA (schematic, a run of the wake bench at ff_hot)
+     - wake bench: i_pd_na 160.8 nA at ff_hot with the pin cells behind the header; aon bench:
+       0.7 nA through the off header and 17 nA of aon's own at ff_hot
    * - P5
      - At the top of the accepted range the feedback cells draw 0.64 uA more than at the
        typical code, and a code loaded on err is worse.
@@ -186,7 +196,8 @@ aon).
      - The active row is measured at the code that the calibration finds at tt; the top of the
        range is stated in the datasheet; no code is loaded on err.
      - cal bench (i_active_ua); logic bench (err keeps the code)
-     - logic bench (err keeps the code): met; cal bench i_active_ua at the code found at tt
+     - logic bench (err keeps the code): met; cal bench i_active_ua 9.570 uA at the code found
+       at tt; the active bench gives 0.32 uA more at code 30 than at code 22 (datasheet)
    * - P6
      - The wake reset clears the cal_req edge detector, so a cal_req held high through a sleep
        starts a 236 us muted search at every wake.
@@ -217,7 +228,7 @@ was run on the shortest bench that shows it, and each held, so each has a row he
        the Q rows would pass with no calibration at all.
      - serious
      - cal and wake withhold their Q figures, and so fail the rows, unless cal_done is high and
-       cal_err low when Q is measured. The model must do the same once built.
+       cal_err low when Q is measured. The model bench withholds q_model in the same way.
      - tests/test_meas.py (Q withheld on err, on done low, and on err raised before the second
        wake); cal at tt with the comparator's output tied low, run once outside CI
      - met: the tests pass, and the run with trip tied low withheld q_after and failed
@@ -241,7 +252,7 @@ was run on the shortest bench that shows it, and each held, so each has a row he
      - A bench finds the code by the search at one end of the temperature and supply range and
        measures Q with it at the other end, both ways, at each process corner.
      - retained bench (q_retained_warming, q_retained_cooling, 1.7 to 2.3, every corner)
-     - met: 1.91 to 2.05 over the corners; the edge moves by one code at most between the
+     - met: 2.04 to 2.25 over the corners; the edge moves by one code at most between the
        two ends
    * - C4
      - A user who stops iref with pd_req during a search leaves the later trials without bias,
@@ -251,5 +262,5 @@ was run on the shortest bench that shows it, and each held, so each has a row he
        controller's pd, and the wake bench raises pd_req in the middle of its power-on search.
      - wake bench (pd_held_in_search, q_half_it, q_double_it); logic bench (pd_req during a
        search waits for its end)
-     - met: pd stays below 16 uV through the search after pd_req rises, and the code
-       calibrated there gives Q 1.92 to 2.27 at 0.5x and 2x I_T
+     - met: pd stays below 16 mV through the search after pd_req rises, and the code
+       calibrated there gives Q 1.81 to 2.15 at 0.5x and 2x I_T

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -48,7 +49,7 @@ def q_code(runs, target, source):
     axes.axhspan(1.7, 2.3, color="green", alpha=0.08)
     axes.set_xlabel("alpha code")
     axes.set_ylabel("Q")
-    axes.set_title(f"Q of the section against code, sos with bias and alpha_dac ({source})")
+    axes.set_title(f"Q against code, sos, bias and alpha_dac ({source})")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -71,6 +72,7 @@ def q_current(run, target, source):
     axes.axhspan(1.65, 2.35, color="green", alpha=0.08)
     axes.set_xscale("log")
     axes.set_xticks([0.5, 1, 2], ["0.5x", "1x", "2x"])
+    axes.xaxis.set_minor_locator(matplotlib.ticker.NullLocator())
     axes.set_ylim(1.5, 2.5)
     axes.set_xlabel("I_T, relative to the calibration")
     axes.set_ylabel("Q")

@@ -321,11 +321,15 @@ the layout fault is caught.
 Run time
 --------
 
-The whole of CI (.ci/run on a clean clone of commit 15441c4, 8 cores, empty HOME) took 850 s
-of wall time, of which the signoff run took 807 s, and 100 minutes of CPU time (the shell's
-``times`` at the end of .ci/run). Every simulation runs on one thread, so the time from a run's
-deck to its log, taken from the files' times in build/signoff/sutqtrim/spec, is close to its
-CPU time:
+The whole of CI (.ci/run on a clean clone of commit d214002, 8 cores, empty HOME) took 2083 s
+of wall time and 234 minutes of CPU time (the shell's ``times`` at the end of .ci/run). The
+signoff run of signoff/sos.toml took about 200 s, and that of signoff/sutqtrim.toml 1751 s for
+its rows and 30 s for its faults. CI is over the 30 minutes aimed at. The extracted core made
+every whole-circuit deck about 1.7 times slower than the schematic did (the cal deck at tt took
+665 s against about 290 s), and the model bench repeats a calibration on transistors at each
+corner. Every simulation runs on one thread, so the time from a run's deck to its last file,
+taken from the files' times in build/signoff/sutqtrim/spec, is close to its CPU time, except for
+cal at tt and model, which run two ngspice processes side by side:
 
 .. list-table::
    :header-rows: 1
@@ -336,44 +340,40 @@ CPU time:
      - Longest run (s)
    * - cal
      - 13
-     - 3371
-     - 292
+     - 6556
+     - 573
    * - wake
      - 3
-     - 1056
-     - 380
-   * - retained
+     - 1958
+     - 656
+   * - model
      - 3
-     - 353
-     - 122
-   * - detector
-     - 3
-     - 290
-     - 99
+     - 1735
+     - 588
    * - sos_ring
      - 3
-     - 278
-     - 95
-   * - thd
+     - 775
+     - 264
+   * - retained
      - 3
-     - 239
-     - 88
-   * - clipped
+     - 476
+     - 169
+   * - aon
      - 3
-     - 176
-     - 64
-   * - noise
+     - 454
+     - 169
+   * - detector
      - 3
-     - 158
-     - 55
-   * - dac, loops, biasing, logic
-     - 10
-     - 42
-     - 15
+     - 437
+     - 152
+   * - thd, clipped, noise
+     - 9
+     - 814
+     - 120
+   * - dac, logic, model_alpha, kick, loops, biasing
+     - 16
+     - 121
+     - 31
 
-The planted faults took a further 19 s. On two cores the same work would take about 55
-minutes. The wake deck simulates 425 us in place of 550 us, since its sleep starts where the
-search ends (pd_req rises during the search) and each later wake keeps only what its figure
-needs, and the calibration deck simulates 345 us in place of 380 us, with the reset released at
-30 us. A previous landing, with the longer decks and before the retained and clipped benches,
-took 1893 s on a clean clone.
+The runs overlapped on eight cores with a load near eleven, so each took longer than it would
+alone.

@@ -1,16 +1,17 @@
 # sutqtrim
 
-sutqtrim is a self-trimming second-order band-pass section for a 1 MHz intermediate frequency, on IHP SG13G2 at 1.2 V. It is meant for the duty-cycled wake-up receiver of a low-power radio. Its Q is calibrated to 2.0 at power-on by the Q-offset correction loop of Sarpeshkar, Lyon and Mead (Nonvolatile Correction of Q-Offsets and Instabilities in Cochlear Filters, sections 2 and 3): a binary search raises the positive feedback alpha until the section oscillates, then backs off a fixed number of codes. The code is held through power-down and reused at every wake-up.
+sutqtrim is a self-trimming second-order band-pass section for a 1 MHz intermediate frequency, on IHP SG13G2 at 1.2 V. It is meant for the duty-cycled wake-up receiver of a low-power radio. Its Q is calibrated to 2.0 at power-on by the Q-offset correction loop of Sarpeshkar, Lyon and Mead (Nonvolatile Correction of Q-Offsets and Instabilities in Cochlear Filters, sections 2 and 3): a binary search raises the positive feedback alpha until the section oscillates, then backs off a fixed number of codes. The code is held through power-down in an always-on register and reused at every wake-up.
 
-Every analog block runs on sg13_lv MOS in subthreshold with cap_cmim capacitors, and the search logic is synthesisable SystemVerilog that runs inside the transistor simulation through ngspice's d_cosim and Verilator.
+Every analog block runs on sg13_lv MOS in subthreshold with cap_cmim capacitors. The search logic is synthesisable SystemVerilog on a switched rail that the always-on cell aon turns off in power-down; it runs inside the transistor simulation through ngspice's d_cosim and Verilator, and goes through the kit's stock OpenROAD flow. The filter core sos is drawn in Magic, and every bench that holds it simulates its extraction.
 
 ```
  source --10k-- vin --mute--> FI1 --v1--> FI2 --v2          bp = v1 - v2 (bp_p = v1, bp_n = v2)
                                ^    C1  |        C2 |
                                +-- FB <-+-----------+        FB = two wlr_ota, tail = I_alpha
                         kick --||-- v1
- v2 --> hair_cell --I_hr--> comparator (I_hr against k I_T) --trip--> qtrim_ctrl
- qtrim_ctrl --code--> alpha_dac --I_alpha--> FB tail;  qtrim_ctrl --kick, mute, pd--> analog
+ v2 --> hair_cell --I_hr--> comparator (I_hr against k I_T) --trip--> qtrim_ctrl (on vddd_sw)
+ qtrim_ctrl --trial code, busy, store, kick, mute, sleep--> aon --code, kick, mute, pd--> analog
+ aon: retained code, sleep latch, rail header vddd -> vddd_sw, reset hold, isolation
  iref (bench, PTAT) --> bias --> I_T to FI1, FI2, alpha_dac, hair_cell, comparator
 ```
 
@@ -18,70 +19,61 @@ The transfer function is bp/vin = tau s / (tau^2 s^2 + (2 - alpha) tau s + 1) wi
 
 ## Results
 
-All figures come from the schematic netlists (no layout exists yet), in the signoff run of .ci/run on a clean clone of commit 15441c4 (`signoff run signoff/sutqtrim.toml`). Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C). Worst is the value nearest its limit.
+Figures come from the signoff run of .ci/run on a clean clone of commit d214002 (`signoff run signoff/sutqtrim.toml`), at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). Every bench that holds sos simulates its extraction (extracted core); the other blocks are simulated from their schematics. Worst is the value nearest its limit. Every row passes, and CI ends SIGNOFF OPEN because of the items in signoff/pending (below).
 
-| Row | Limit | Worst | At | Range over the runs | Status |
+| Row | Limit | Worst | At | Range over the runs | Netlist |
 |---|---|---|---|---|---|
-| q_cal_tt, calibrated Q | 1.7 to 2.3 | 2.041 | tt | | met |
-| q_cal, calibrated Q at every corner | 1.7 to 2.3 | 2.130 | ff_hot | 1.939 to 2.130 | met |
-| q_cal_mismatch, ten fixed-seed samples | 1.7 to 2.3 | 1.809 | tt, sample 6 | 1.809 to 2.132 | met |
-| q_half_it, Q at 0.5x I_T from the retained code | 1.65 to 2.35 | 1.919 | ss_cold | 1.919 to 2.012 | met |
-| q_double_it, Q at 2x I_T from the retained code | 1.65 to 2.35 | 2.268 | ff_hot | 1.977 to 2.268 | met |
-| cal_time, reset release to cal_done | 300 us | 236 us | every corner | | met |
-| wake_settle, gain within 1 dB after pd_req falls | 10 us | 4 us | tt, ff_hot | 3 to 4 us | met |
-| quiet_after_search, bp within 1 mV of its mean | 50 us | 2.4 us | ss_cold | 1.7 to 2.4 us | met |
-| i_active, supply current after calibration | 10 uA | 10.03 uA analog | tt | | open: logic share not counted |
-| i_powerdown, supply current asleep | 300 nA | 149 nA analog, 185 nA logic pin buffers | ff_hot | | open: logic share not counted |
-| fi_stability, follower-integrator phase margin | 60 deg | 86.9 deg | ff_hot | 86.9 to 87.5 deg | met |
-| detector_stability, hair-cell loop phase margin | 45 deg | 61.2 deg | tt | 61.2 to 62.8 deg | met |
-| thd, 20 mV peak at 1 MHz (stretch) | 2% | 0.21% | tt | 0.14 to 0.21% | met |
-| noise, 0.2 to 5 MHz, estimated from .noise (stretch) | 300 uV rms | 2237 uV rms | ff_hot | 1617 to 2237 uV rms | missed |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | | met |
-| logic_bench, failures of the self-checking logic bench | 0 | 0 | | | met, around a behavioural section |
-| model_agreement and the flow rows | | | | | not built |
+| q_cal_tt, calibrated Q | 1.7 to 2.3 | 1.997 | tt | | extracted core |
+| q_cal, calibrated Q at every corner | 1.7 to 2.3 | 1.932 | ss_cold | 1.932 to 2.021 | extracted core |
+| q_cal_mismatch, ten fixed-seed samples | 1.7 to 2.3 | 1.767 | tt, sample 3 | 1.767 to 2.105 | extracted core |
+| q_half_it, Q at 0.5x I_T from the retained code | 1.65 to 2.35 | 1.809 | ff_hot | 1.809 to 1.966 | extracted core |
+| q_double_it, Q at 2x I_T from the retained code | 1.65 to 2.35 | 2.146 | ff_hot | 1.965 to 2.146 | extracted core |
+| cal_time, reset release to cal_done | 300 us | 240 us | every corner | | extracted core |
+| wake_settle, gain within 1 dB after pd_req falls | 10 us | 4 us | every corner | | extracted core |
+| quiet_after_search, bp within 1 mV of its mean | 50 us | 10.6 us | ss_cold | 10.1 to 10.6 us | extracted core |
+| i_active, vdd and vddd after calibration, routed logic counted | 10 uA | 9.570 uA | tt | | extracted core, routed logic in kit cells |
+| i_powerdown, vdd and vddd asleep, clock running | 300 nA | 160.8 nA | ff_hot | | extracted core |
+| fi_stability, follower-integrator phase margin | 60 deg | 86.9 deg | ff_hot | 86.9 to 87.5 deg | schematic |
+| detector_stability, hair-cell loop phase margin | 45 deg | 61.2 deg | tt | 61.2 to 62.8 deg | schematic |
+| model_agreement, model against transistors on calibrated Q | 10% | 9.36% | ff_hot | 0.07 to 9.36% | model, extracted core |
+| logic_bench, failures around the model | 0 | 0 | | | RTL and model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 1997.77 ns, 0.14 ns | slow and fast Liberty | | routed logic |
+| thd, 20 mV peak at 1 MHz (stretch) | 2% | 0.15% | tt | 0.11 to 0.15% | extracted core |
+| noise, 0.2 to 5 MHz, estimated from .noise (stretch) | 300 uV rms | 2174 uV rms | ff_hot | 1582 to 2174 uV rms | extracted core, missed |
 
-The project's own rows in the same run:
+The project's own rows (block benches, aon, the retained code across temperature, the detector) all pass; doc/datasheet.rst lists every row with its worst figure, corner and margin. signoff/sos.toml, the drawn core alone, ends SIGNOFF PASS with zero DRC errors, an LVS match and its layout fault caught. The real-number model calibrates over 1000 fixed-seed mismatch draws at tt with a yield given in the datasheet (`make yield`).
 
-| Row | Limit | Worst | At | Range |
-|---|---|---|---|---|
-| q_retained_warming, code found at -20 C and 1.08 V, Q at 85 C and 1.32 V | 1.7 to 2.3 | 2.053 | ss_cold | 2.004 to 2.053 |
-| q_retained_cooling, code found at 85 C and 1.32 V, Q at -20 C and 1.08 V | 1.7 to 2.3 | 1.906 | ss_cold | 1.906 to 2.016 |
-| pd_held_in_search, pd while pd_req rises during a search | 0.1 V | 16 uV | ff_hot | |
-| edge_over_it, spread of the edge over 0.5x to 2x I_T | 0.03 | 0.022 | ff_hot | 0.016 to 0.022 |
-| detector_ready, delay that power-up adds to a decision | 16 us | 4.1 us | ss_cold | 2.0 to 4.1 us |
-| detector_wake_quiet, trip after power-up with no ring | 0.3 V | 0.2 mV | ff_hot | |
-| detector_clipped, codes 56, 60, 63 reading quiet | 0 | 0 | every corner | |
-| detector_quiet, largest ring that never trips | 12 mV | 20 mV | every corner | |
-| detector_release, trip falling after the ring stops | 3 us | 2.52 us | ss_cold | 1.33 to 2.52 us |
-| dac_settle, gate line after a code step | 2 us | 0.82 us | ss_cold | 0.81 to 0.82 us |
-| dac_monotonic, smallest step less one LSB | -0.5 LSB | -0.027 LSB | ff_hot | |
-| bias_wake, bias restart after pd falls | 2 us | 1.00 us | ff_hot | 0.82 to 1.00 us |
-
-The trimmed code is 22 at tt (edge 50), 21 at ss_cold and 24 at ff_hot, and Q before trim (code 22) is 2.09 at tt. Calibration takes 59 clock cycles at every corner. The five crossings of the ranges (doc/verification.rst) give a calibrated Q of 1.98 to 2.18. The datasheet (doc/datasheet.rst) has the block figures and the plots.
+Open items in signoff/pending: v1 and v2 are not routed alike (116 and 75 fF of extracted wiring); the extraction gives no junction capacitance for the input wells, with which f0 at tt falls from 950 to about 800 kHz although Q still calibrates to 2.0; and the kick capacitor fault, which patches the schematic of sos that no bench simulates since the core is drawn. CI takes 35 minutes on 8 cores, over the 30 aimed at.
 
 ## Blocks
 
 | block | file | content |
 |---|---|---|
 | wlr_ota | xschem/wlr_ota.sch | well-input wide-linear-range OTA, tail sourced into `tail` |
-| sos | spice/sos.spice | FI1, FI2, FB, C1, C2, kick capacitor, input mute |
+| sos | spice/sos.spice, layout/sos.tcl | FI1, FI2, FB, C1, C2, kick capacitor, input mute; drawn in Magic, input pairs in common centroid (ABBA over two wells, dummy wells at both ends) |
 | hair_cell | xschem/hair_cell.sch | gain stage, follower with rectifiers, mirrored rectifier current |
 | comparator | xschem/comparator.sch | I_hr against I_th on an integrating node, level output `trip` |
 | alpha_dac | xschem/alpha_dac.sch | I_alpha = I_T (1.00 + 0.02 code), gate-switched units |
 | bias | xschem/bias.sch | mirrors of iref, every line held at a rail in power-down |
-| sutqtrim_afe | spice/sutqtrim_afe.spice | analog top |
-| qtrim_ctrl | rtl/qtrim_ctrl.sv | search, back-off, code register, clock gate |
+| aon | xschem/aon.sch | always-on: pin receivers, sleep latch, rail header, reset hold, isolation, retained register, code mux |
+| sutqtrim_afe, sutqtrim | spice/sutqtrim_afe.spice, spice/sutqtrim.spice | analog top, and the analog top with aon |
+| qtrim_ctrl | rtl/qtrim_ctrl.sv | search, back-off, store strobe and sleep request, with the kit's clock gate |
 | qtrim_cosim | rtl/qtrim_cosim.sv | one input and one output vector for d_cosim |
+| model | model/ | real-number model of the section and detector around the same qtrim_ctrl, for Icarus |
 
-The leaf schematics are the source of those cells, drawn and edited in xschem, with the reason for each size beside each device; `make netlists` writes their netlists into build/ with xschem's own netlister. doc/ holds the datasheet, the verification plan with CI's run time, the design review and the design notes.
+The leaf schematics are the source of those cells, drawn and edited in xschem, with the reason for each size beside each device; `make netlists` writes their netlists into build/ with xschem's own netlister. `make layout` draws sos from layout/sos.tcl into build/layout, and `make flow` runs the kit's stock OpenROAD flow on qtrim_ctrl (flow/run.sh) and leaves the routed netlist in the kit's cells in build/flow. doc/ holds the datasheet, the verification plan with CI's run time, the design review and the design notes.
 
 ## Use
 
-Two commands set up a fresh machine of this kind and run the work. The first builds the netlists and the co-simulation library and runs the power-on calibration of the whole circuit at the typical corner; the second runs the tests of the project's measurement code.
+Two commands set up a fresh machine of this kind and run the work. The first builds the netlists, the layout, the co-simulation library and the routed logic, and runs the power-on calibration of the whole circuit at the typical corner (about 12 minutes, most of it the calibration and the routed logic's idle deck); the second runs the tests of the project's measurement code.
 
     make cal
     make test
 
-`make crossings` runs the block benches and one calibration at the crossings of the supply, temperature and passive ranges, outside CI (about 40 minutes of CPU time on two cores), and prints their table.
+Outside CI:
+- `make yield` runs the real-number model over 1000 fixed-seed mismatch draws at tt, with spreads from ten mismatch samples of the block benches (about 25 minutes on two cores), and leaves build/yield/result.txt.
+- `make crossings` runs the block benches and one calibration at the crossings of the supply, temperature and passive ranges (about 40 minutes of CPU time on two cores), and prints their table.
+- `make plots` writes the datasheet's curves from a whole signoff run (needs matplotlib), and `make doc/sos_layout.png` the picture of the drawn core.
 
-`signoff` is a tool the project needs: it is the project's sign-off, and it comes with the machine together with ngspice, xschem, Verilator and Icarus Verilog. `make signoff` runs it on the whole configuration, as CI does in `.ci/run`. Its last line gives the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+`signoff` is a tool the project needs: it is the project's sign-off, and it comes with the machine together with ngspice, xschem, Magic, KLayout, Verilator, Icarus Verilog and the OpenROAD flow. `make signoff` runs it on the whole configuration, and .ci/run runs it on every configuration in signoff/ (sutqtrim.toml for the IP, sos.toml for the drawn core alone). Its last line gives the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
