@@ -81,7 +81,7 @@ build/cosim/qtrim_cosim.so: $(RTL)
 
 # calibration yield of the real-number model over 1000 fixed-seed mismatch draws at tt, outside CI;
 # the model bench at tt gives the nominal parameters and ten mismatch samples of the block
-# benches give the spreads, about 25 minutes on two cores; the result is left in build/yield/result.txt
+# benches give the spreads, about 50 minutes on two cores; the result is left in build/yield/result.txt
 YIELD_BENCHES := ota sos_ring detector
 yield: setup all
 	rm -rf build/yield && mkdir -p build/yield

@@ -706,7 +706,36 @@ of wlr_ota, which the model folds into one edge figure, grows with the faster co
 Calibration yield
 -----------------
 
-YIELDTEXT
+``make yield`` runs the model over 1000 fixed-seed mismatch draws at tt (seed 1). The spreads
+come from ten mismatch samples each of the sos_ring, ota, detector and model_alpha benches on the
+extracted core (sigma of the edge 0.060 in alpha, of the linear range between FI1 and FI2 5.9%,
+of the detector threshold 1.5 mV), and the nominal parameters from the model bench at tt. The
+run on commit 4df567c gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Share of parts
+     - Q over the calibrated parts
+   * - calibrated Q within 1.7 to 2.3
+     - 94.5%
+     - 1.691 to 2.074 (sigma 0.066)
+   * - Q within 1.65 to 2.35 at 0.5x I_T, retained code
+     - 94.7%
+     - 1.717 to 2.133
+   * - Q within 1.65 to 2.35 at 2x I_T, retained code
+     - 94.7%
+     - 1.664 to 2.040
+   * - every one of the three
+     - 94.5%
+     -
+
+A search that ends with cal_err counts as a failure. 53 of the 1000 parts end with cal_err, and
+2 calibrate below 1.7. The run keeps no edge of each draw, so the side on which the failing
+edges left the accepted range (28 to 58) is not recorded. The edge of the extracted core at tt
+(alpha 2.02, code about 51) sits 7 codes below the top of that range, against a spread of
+about 3 codes, which makes the top the likely side.
 
 Drawn core
 ----------

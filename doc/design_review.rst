@@ -54,8 +54,8 @@ in which every bench that holds sos simulates its extraction.
      - Random terms add by RSS (alpha-gain sigma 2.5%), gate and load capacitance count in C,
        and v1 and v2 carry equal capacitance within 1%.
      - cal bench over the 10-sample mismatch set (q_cal_mismatch); model yield
-     - q_cal_mismatch on the extracted core: 1.77 to 2.10; model yield over 1000 draws at tt:
-       YIELD
+     - q_cal_mismatch on the extracted core: 1.77 to 2.10; model yield over 1000 draws at tt
+       (``make yield``): 94.5% within every Q row, 5.3% lost to cal_err
    * - R5
      - bp is DC-coupled and carries FI2's offset. "bp below 1 mV" is then never true, and a
        2 mV baseline turns the decrement of a Q = 2 ring into Q of about 8.

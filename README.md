@@ -42,7 +42,7 @@ Figures come from the signoff run of .ci/run on a clean clone of commit d214002 
 | thd, 20 mV peak at 1 MHz (stretch) | 2% | 0.15% | tt | 0.11 to 0.15% | extracted core |
 | noise, 0.2 to 5 MHz, estimated from .noise (stretch) | 300 uV rms | 2174 uV rms | ff_hot | 1582 to 2174 uV rms | extracted core, missed |
 
-The project's own rows (block benches, aon, the retained code across temperature, the detector) all pass; doc/datasheet.rst lists every row with its worst figure, corner and margin. signoff/sos.toml, the drawn core alone, ends SIGNOFF PASS with zero DRC errors, an LVS match and its layout fault caught. The real-number model calibrates over 1000 fixed-seed mismatch draws at tt with a yield given in the datasheet (`make yield`).
+The project's own rows (block benches, aon, the retained code across temperature, the detector) all pass; doc/datasheet.rst lists every row with its worst figure, corner and margin. signoff/sos.toml, the drawn core alone, ends SIGNOFF PASS with zero DRC errors, an LVS match and its layout fault caught. Over 1000 fixed-seed mismatch draws at tt the real-number model calibrates 94.5% of parts within every Q row (`make yield`, run on commit 4df567c); 5.3% end the search with cal_err.
 
 Open items in signoff/pending: v1 and v2 are not routed alike (116 and 75 fF of extracted wiring); the extraction gives no junction capacitance for the input wells, with which f0 at tt falls from 950 to about 800 kHz although Q still calibrates to 2.0; and the kick capacitor fault, which patches the schematic of sos that no bench simulates since the core is drawn. CI takes 35 minutes on 8 cores, over the 30 aimed at.
 
@@ -72,7 +72,7 @@ Two commands set up a fresh machine of this kind and run the work. The first bui
     make test
 
 Outside CI:
-- `make yield` runs the real-number model over 1000 fixed-seed mismatch draws at tt, with spreads from ten mismatch samples of the block benches (about 25 minutes on two cores), and leaves build/yield/result.txt.
+- `make yield` runs the real-number model over 1000 fixed-seed mismatch draws at tt, with spreads from ten mismatch samples of the block benches (about 50 minutes on two cores, with the model bench at tt), and leaves build/yield/result.txt.
 - `make crossings` runs the block benches and one calibration at the crossings of the supply, temperature and passive ranges (about 40 minutes of CPU time on two cores), and prints their table.
 - `make plots` writes the datasheet's curves from a whole signoff run (needs matplotlib), and `make doc/sos_layout.png` the picture of the drawn core.
 
