@@ -352,3 +352,17 @@ Well capacitance that extraction leaves out
    active current rose by 0.12 uA with the higher code. The section runs 20% below 1 MHz in
    silicon until the wiring of v1 and the split wells are cut down, which stands open in
    signoff/pending.
+
+Time step on a mismatch sample of the extracted core
+   The first CI run on the extracted core stopped mismatch sample 1 at tt with a time step too
+   small at 90 us, in the search. A node shunt of 1 TOhm (rshunt) let the same deck run to the
+   end (code 17), and the cal deck now carries it. It adds about 1 nA. A charge tolerance of
+   1e-16 also ran past the point but several times slower, and a largest step of 10 ns stopped
+   at 30 us.
+
+Planted kick capacitor fault after the layout
+   The kick capacitor fault patches spice/sos.spice, which no bench simulates once sos is
+   extracted from its layout, so kick_ring stayed met and the fault was missed. It stays as a
+   listed miss. The circuit fault that moves a model figure is now a slip in the bias block
+   (the dac reference sink drawn at the width of its neighbour), caught by alpha_lsb on a bench
+   of seven seconds.
