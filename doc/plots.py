@@ -38,6 +38,14 @@ def printed(path):
     return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", path.read_text())}
 
 
+def finish(figure, axes, title, target):
+    axes.set_title(title)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def q_code(runs, target, source):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
     for corner in CORNERS:
@@ -49,11 +57,7 @@ def q_code(runs, target, source):
     axes.axhspan(1.7, 2.3, color="green", alpha=0.08)
     axes.set_xlabel("alpha code")
     axes.set_ylabel("Q")
-    axes.set_title(f"Q against code, sos, bias and alpha_dac ({source})")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
+    finish(figure, axes, f"Q against code, sos, bias and alpha_dac ({source})", target)
 
 
 def q_current(run, target, source):
@@ -76,11 +80,7 @@ def q_current(run, target, source):
     axes.set_ylim(1.5, 2.5)
     axes.set_xlabel("I_T, relative to the calibration")
     axes.set_ylabel("Q")
-    axes.set_title(f"Q against I_T at the retained code, whole circuit ({source})")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
+    finish(figure, axes, f"Q against I_T at the retained code, whole circuit ({source})", target)
 
 
 def main():
