@@ -40,7 +40,8 @@ build/xschem/%.spice: xschem/%.sch
 		-o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
-# the core drawn in Magic from the kit's device generators
+# the core drawn in Magic from the kit's device generators; the script also writes the
+# stand-in for its input wells, which the extraction leaves out
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/sos.gds build/layout/wlr_ota.spice
 
@@ -49,6 +50,8 @@ build/layout/sos.gds: layout/sos.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) . > magic.log 2>&1 \
 		|| { tail -n 20 magic.log; exit 1; }
 	@test -s $@
+	@test -s $(@D)/sos_wells.spice
+	@grep '^wells' $(@D)/magic.log
 
 # the picture in the datasheet, generated from the GDS by KLayout's Python module
 doc/sos_layout.png: build/layout/sos.gds doc/layout_png.py

@@ -6,6 +6,7 @@ sutqtrim active supply current of the analog top at the trimmed-range codes 22 a
 .include ../build/xschem/hair_cell.spice
 .include ../build/xschem/comparator.spice
 .include ../spice/sos.spice
+.include ../build/layout/sos_wells.spice
 .include ../spice/sutqtrim_afe.spice
 
 .param vddd=1.2

@@ -7,6 +7,7 @@ sutqtrim power-on calibration, whole circuit with the search logic
 .include ../build/xschem/comparator.spice
 .include ../build/xschem/aon.spice
 .include ../spice/sos.spice
+.include ../build/layout/sos_wells.spice
 .include ../spice/sutqtrim_afe.spice
 .include ../spice/sutqtrim.spice
 .include digital_io.spice

@@ -6,6 +6,7 @@ sutqtrim detector on a rail-clipped oscillation: analog top at fixed trial codes
 .include ../build/xschem/hair_cell.spice
 .include ../build/xschem/comparator.spice
 .include ../spice/sos.spice
+.include ../build/layout/sos_wells.spice
 .include ../spice/sutqtrim_afe.spice
 
 .param vddd=1.2

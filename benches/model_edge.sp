@@ -4,6 +4,7 @@ sutqtrim edge of oscillation with the detector running on v2, as in a search
 .include ../build/xschem/hair_cell.spice
 .include ../build/xschem/comparator.spice
 .include ../spice/sos.spice
+.include ../build/layout/sos_wells.spice
 
 .param alpha=1.9 itail=1u tkick=5u
 .options method=gear reltol=1e-4
@@ -20,7 +21,8 @@ vkick kick vss pwl(0 0 {tkick} 0 {tkick+1n} {vdd})
 vmute mute vss {vdd}
 vpd pd vss 0
 
-xsos vin v1 v2 kick mute vss tail_fi1 tail_fi2 tail_fb vdd vss sos
+xsos vin vin_m v1 v2 kick mute vss tail_fi1 tail_fi2 tail_fb vdd vss sos
+xwells vin_m v1 v2 vss sos_wells
 
 * next stage on v1 and v2
 xload1 v1 vref load1 tail_l1 vss vdd vdd vss wlr_ota

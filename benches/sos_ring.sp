@@ -1,6 +1,7 @@
 sos ring-down after an input step, and the edge of oscillation
 .include ../build/xschem/wlr_ota.spice
 .include ../spice/sos.spice
+.include ../build/layout/sos_wells.spice
 
 .param alpha=1.5 itail=1u tstep=10u tkick=40u
 .options method=gear reltol=1e-4
@@ -21,7 +22,8 @@ rsrc src vin 10k
 vkick kick vss pwl(0 0 {tkick} 0 {tkick+1n} {vdd})
 vmute mute vss 0
 
-xsos vin v1 v2 kick mute vss tail_fi1 tail_fi2 tail_fb vdd_sos vss sos
+xsos vin vin_m v1 v2 kick mute vss tail_fi1 tail_fi2 tail_fb vdd_sos vss sos
+xwells vin_m v1 v2 vss sos_wells
 
 * next stage on v1 and v2, and the hair cell input on v2
 xload1 v1 vref load1 tail_l1 vss vdd vdd vss wlr_ota

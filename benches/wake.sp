@@ -7,6 +7,7 @@ sutqtrim wake-up from the retained code, at 1x, 0.5x and 2x I_T
 .include ../build/xschem/comparator.spice
 .include ../build/xschem/aon.spice
 .include ../spice/sos.spice
+.include ../build/layout/sos_wells.spice
 .include ../spice/sutqtrim_afe.spice
 .include ../spice/sutqtrim.spice
 .include digital_io.spice

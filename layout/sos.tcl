@@ -57,6 +57,12 @@ proc line {x row net} {
 # the gates a line over their top contacts, or a metal4 stub up to a band
 proc wide {name type w l nf x y gate stripes ring row {band ""}} {
     device $name $type $x $y [list w $w l $l nf $nf guard 1]
+    if {$type eq "sg13_lv_pmos" && $ring ni {vss vdd}} {
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        dict lappend ::wells $ring [list $name [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        select clear
+    }
     set pitch [expr {$l + 0.38}]
     set half [expr {$nf * $pitch / 2.0 + 0.51}]
     foreach net $stripes k [lrange {0 1 2 3 4} 0 $nf] {
@@ -154,6 +160,7 @@ proc spine {x y1 y2} {
 # wlr_ota
 load ota -force
 set taps {}
+set wells {}
 set ya 0.0
 set yb -12.5
 set yc -25.2
@@ -327,12 +334,36 @@ dict for {net ys} $reach {
     if {$net in {vss vdd pd en}} continue
     spine [dict get $spines $net] [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys]
 }
-foreach net {vin v1 v2 kick mute pd tail_fi1 tail_fi2 tail_fb vdd vss} {
+foreach net {vin vin_m v1 v2 kick mute pd tail_fi1 tail_fi2 tail_fb vdd vss} {
     set x [dict get $spines $net]
     set y [tcl::mathfunc::min {*}[dict get $reach $net]]
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c m4
     port make
+}
+
+# input wells against the substrate, which the extraction leaves out: one stand-in a well
+# from the kit's well junction model, biased by its node, for the level above sos
+set wellnets [dict create vin_m {0 0 0} v1 {0 0 0} v2 {0 0 0}]
+set stand_in [open $out/sos_wells.spice w]
+puts $stand_in "* input wells of sos against the substrate, written by layout/sos.tcl from the drawn wells"
+puts $stand_in "* the kit's well-to-substrate junction ddnwpsub stands in, one instance a well"
+puts $stand_in ".subckt sos_wells vin_m v1 v2 vss"
+foreach name {xfi1 xfb1 xfb2 xfi2} {
+    foreach port {inp inn} {
+        set net [dict get $ports $name $port]
+        foreach well [dict get $wells $port] {
+            lassign $well device width height
+            puts $stand_in [format "xwell_%s_%s %s vss ddnwpsub w=%.3fu l=%.3fu" $name $device $net $width $height]
+            lassign [dict get $wellnets $net] count area perimeter
+            dict set wellnets $net [list [incr count] [expr {$area + $width * $height}] [expr {$perimeter + 2 * ($width + $height)}]]
+        }
+    }
+}
+puts $stand_in ".ends sos_wells"
+close $stand_in
+dict for {net totals} $wellnets {
+    puts [format "wells %s: count %d, area %.1f um2, perimeter %.1f um" $net {*}$totals]
 }
 
 select top cell

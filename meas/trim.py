@@ -40,7 +40,9 @@ vmute mute 0 0
 vdetpd det_pd 0 0
 xbias iref pd det_pd tail_fi1 tail_fi2 bias_dac bias_hc bias_cmp vdd 0 bias
 xdac code5 code4 code3 code2 code1 code0 tail_fb pd bias_dac vdd 0 alpha_dac
-xsos vin bp_p bp_n kick mute pd tail_fi1 tail_fi2 tail_fb vdd 0 sos
+xsos vin vin_m bp_p bp_n kick mute pd tail_fi1 tail_fi2 tail_fb vdd 0 sos
+.include "{wells}"
+xwells vin_m bp_p bp_n 0 sos_wells
 xnext bp_p bp_n next_out next_tail 0 vdd vdd 0 wlr_ota
 inext vdd next_tail 1u
 vnext next_out 0 {{vdd/2}}
@@ -57,6 +59,17 @@ def section(netlist):
     if "sos" in subcircuits(netlist):
         return "* sos comes from the cells' netlist"
     return f'.include "{ROOT}/spice/sos.spice"'
+
+
+WELLS = ROOT / "build" / "layout" / "sos_wells.spice"
+
+
+def circuit(environment, code):
+    """The section, bias and DAC at a fixed code, with the stand-in of the input wells that layout/sos.tcl writes."""
+    if not WELLS.is_file():
+        raise MeasurementError(f"{WELLS}: no such file; make layout writes it")
+    return CIRCUIT.format(netlist=environment["netlist"], section=section(environment["netlist"]),
+                          code_sources=code_sources(code), wells=WELLS)
 
 
 def code_sources(code):
@@ -78,8 +91,7 @@ def header(corner_header):
 
 def record(code, environment, folder, name, stimulus, tran):
     """Time and bp of one transient of the trimmed section at a fixed code."""
-    body = CIRCUIT.format(netlist=environment["netlist"], section=section(environment["netlist"]),
-                          code_sources=code_sources(code)) + stimulus
+    body = circuit(environment, code) + stimulus
     body += f".options method=gear reltol=1e-4\n.control\nsave v(bp_p) v(bp_n)\ntran {tran}\n"
     body += f"let bp = v(bp_p) - v(bp_n)\nset wr_singlescale\nwrdata {name}.txt bp\n.endc\n.end\n"
     run(header(environment["header"]) + body, folder, name)
@@ -152,8 +164,7 @@ def measure_thd(code, environment, folder, amplitude=20e-3, frequency=1e6):
 
 
 def measure_noise(code, environment, folder):
-    body = CIRCUIT.format(netlist=environment["netlist"], section=section(environment["netlist"]),
-                          code_sources=code_sources(code))
+    body = circuit(environment, code)
     body += "vsig sig 0 dc {vdd/2} ac 1\nvkick kick 0 0\n"
     body += ".control\nnoise v(bp_p, bp_n) vsig dec 50 200k 5meg\nsetplot noise2\nprint onoise_total\n.endc\n.end\n"
     text = run(header(environment["header"]) + body, folder, "noise")

@@ -1,6 +1,6 @@
 * second-order section: two follower-integrators with positive feedback
 
-.subckt sos vin v1 v2 kick mute pd tail_fi1 tail_fi2 tail_fb vdd vss
+.subckt sos vin vin_m v1 v2 kick mute pd tail_fi1 tail_fi2 tail_fb vdd vss
 
 * follower-integrators and feedback pair
 * fb is two cells on one tail so that each runs at the fi current at the edge

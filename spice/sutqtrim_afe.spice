@@ -3,7 +3,10 @@
 .subckt sutqtrim_afe vin bp_p bp_n iref code5 code4 code3 code2 code1 code0 kick mute pd trip vdd vss
 
 * band-pass section
-xsos vin bp_p bp_n kick mute pd tail_fi1 tail_fi2 tail_fb vdd vss sos
+xsos vin vin_m bp_p bp_n kick mute pd tail_fi1 tail_fi2 tail_fb vdd vss sos
+
+* input wells, which the extraction of sos leaves out
+xwells vin_m bp_p bp_n vss sos_wells
 
 * bias mirrors and alpha DAC
 xbias iref pd detector_pd tail_fi1 tail_fi2 bias_dac bias_hc bias_cmp vdd vss bias
