@@ -21,8 +21,12 @@ def figures(path, before_step, reset_release, after_step, stop=None):
     if not reset_release < done_at < after_step:
         raise MeasurementError(f"cal_done rises at {done_at * 1e6:.4g} us, outside the search")
     found = {}
-    found["q_before"], found["f0_before_khz"] = ringdown(*window(time, bp, before_step, reset_release), start=before_step)
-    found["f0_before_khz"] /= 1e3
+    # the untrimmed ring says nothing of the trim, so a failed q_before only goes to the log
+    try:
+        found["q_before"], found["f0_before_khz"] = ringdown(*window(time, bp, before_step, reset_release), start=before_step)
+        found["f0_before_khz"] /= 1e3
+    except MeasurementError as failure:
+        print(f"cal: q_before not measured: {failure}", file=sys.stderr)
     found["quiet_us"] = quiet_time(*window(time, bp, done_at, after_step), start=done_at) * 1e6
 
     # a search that failed leaves an old code, whose Q says nothing of the calibration

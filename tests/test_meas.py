@@ -76,6 +76,21 @@ def test_ringdown_too_small_fails():
         ringdown.ringdown(time, ring(time, 2.0, amplitude=0.002))
 
 
+@pytest.mark.parametrize("q", [1.0, 1.3])
+def test_ringdown_low_q_from_one_decrement(q):
+    # a 30 mV ring at Q 1 leaves one peak above 1 mV after the largest, so the largest counts
+    time = uneven_time(30e-6)
+    found_q, found_f0 = ringdown.ringdown(time, ring(time, q, amplitude=0.03, delay=2e-6), start=1e-6)
+    assert found_q == pytest.approx(q, rel=0.02)
+    assert found_f0 == pytest.approx(1e6, rel=0.02)
+
+
+def test_ringdown_single_peak_fails():
+    time = uneven_time(30e-6)
+    with pytest.raises(MeasurementError):
+        ringdown.ringdown(time, ring(time, 0.7, amplitude=0.01, delay=2e-6), start=1e-6)
+
+
 def test_ringdown_command(tmp_path):
     time = uneven_time(40e-6)
     path = write(tmp_path / "ring.txt", time, ring(time, 2.0, amplitude=0.2))
@@ -273,6 +288,28 @@ def test_cal_figures_known(tmp_path):
 def test_cal_command_prints_q_after(tmp_path):
     done = run_cal(cal_record(tmp_path))
     assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["q_after"]) == pytest.approx(2.1, rel=0.02)
+
+
+def test_cal_low_q_part_prints_both(tmp_path):
+    # untrimmed Q 1.6 with two peaks above 1 mV after the largest, trimmed Q 2.0 (tests/cases/low_q_cal.py)
+    done = subprocess.run([sys.executable, "-m", "meas.cal", str(CASES / "low_q_cal.txt"), "--before-step", "1e-6",
+                           "--reset-release", "12e-6", "--after-step", "20e-6"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["q_before"]) == pytest.approx(1.6, rel=0.02)
+    assert float(printed["q_after"]) == pytest.approx(2.0, rel=0.02)
+
+
+def test_cal_failed_q_before_keeps_q_after(tmp_path):
+    time = uneven_time(380e-6, 60000)
+    bp = 0.003 + np.where(time > 340e-6, ring(time, 2.1, amplitude=-0.03, offset=0, delay=340e-6), 0)
+    done = run_cal(write(tmp_path / "cal.txt", time, bp, np.where(time > 274e-6, 1.2, 0.0), np.full_like(time, 15.0),
+                         np.zeros_like(time)))
+    assert done.returncode == 0, done.stderr
+    assert "q_before =" not in done.stdout
+    assert "q_before not measured" in done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["q_after"]) == pytest.approx(2.1, rel=0.02)
 
