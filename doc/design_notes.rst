@@ -366,3 +366,180 @@ Planted kick capacitor fault after the layout
    listed miss. The circuit fault that moves a model figure is now a slip in the bias block
    (the dac reference sink drawn at the width of its neighbour), caught by alpha_lsb on a bench
    of seven seconds.
+
+Node budget
+-----------
+
+The figures below are at tt. Cell figures come from the wlr_ota schematic, either from the ota
+bench or from .ac and .noise runs of one cell at 1 MHz with both inputs and the output held at mid
+supply. Node figures add the extracted core's wiring (116 fF on v1, 77 fF on v2) and input wells
+(87 and 65 fF), or 40 fF of wiring where a compact redraw is assumed. The node must hold
+C = G / (2 pi f0) at 1.04 MHz. The IP current is the cal bench's 9.57 uA plus 3.44 times the
+change of the cell current (FI1, FI2 and FB at alpha 1.44), not a cal run.
+
+Node capacitance of the present cell
+   The ota bench gives V_L of 436 mV at 1 uA, 33.0 dB of gain and a saturated output of 0.84 I_T.
+   Each input holds 42.6 fF (53.6 fF with the schematic's 11 fF well load), the output 21.5 fF, and
+   the transconductance lags by 3.9 degrees at 1 MHz (7.1 degrees at 0.5 uA). The cell draws 1.98
+   uA. At 1.04 MHz a node must hold 352 fF, while v1 carries 494 fF of parasitics (four inputs,
+   three outputs, the next stage, wiring, wells and the kick capacitor), and 418 fF with 40 fF of
+   wiring. Half of the node in cap_cmim needs G of 6.5 uS, or 5.5 uS with 40 fF of wiring, against
+   2.3 uS.
+
+Output mirror gain
+   With an output mirror gain K the cell gives K I_T for a tail of I_T and draws (1 + K) I_T. K = 2
+   was drawn by repeating N3, N4, N3C, N4C, P1 and P2 as bus instances. The ota bench then reads
+   V_L of 218 mV at 1 uA (208 mV at 0.5 uA), 33.0 dB of gain and a saturated output of 1.69 I_T. At
+   a tail of 0.667 uA, which keeps the cell at 2.0 uA, G is 3.15 uS and the node needs 483 fF.
+   Every output device is doubled, so the output holds 43.0 fF and v1 carries 558 fF without
+   cap_cmim. The lag rises to 6.3 degrees, because each mirror diode runs at a third less current
+   and drives three mirror gates in place of two. K = 3 and 4 at 0.5 and 0.4 uA need 552 and 597 fF
+   against 622 and 688 fF of parasitics, with lags of 9.2 and 12.5 degrees. Repeated output devices
+   spend the whole gain on output capacitance. At the plan's point (K = 2 at 1 uA) the node needs
+   703 fF against 559 fF of parasitics on v1 (21% cap_cmim), and the IP would draw about 13.0 uA.
+
+Output devices
+   Only N3C and P2 load the output. The gain K lies in the nMOS mirrors below the cascodes, so P1
+   and P2 can stay one 1:1 pair and each cascode one device, and the output capacitance no longer
+   grows with K. P1 and P2 of 4/0.5 um take the output from 21.5 fF to 15 to 16 fF for K of 2 to 4,
+   and the gain falls from 33 to about 30 dB. N3C holds about 9 fF and must stay wide. Its gate is
+   on the tail node at 0.3 V, and cascodes of 2.5 to 5 um (L of 0.3 to 1 um) let its source fall to
+   57 to 121 mV, so the nMOS mirror left saturation and V_L rose by 6 to 34%. At K = 3 and 0.5 uA
+   the cell draws 1.96 uA with V_L of 145 mV and a lag of 7.8 degrees, and the node needs 527 fF
+   against 475 fF of parasitics on v1 (10% cap_cmim, 24% with 40 fF of wiring).
+
+Input devices of 20/0.8 um
+   Input devices of the same gate area drawn 20 um by 0.8 um in four fingers carry half the source
+   and drain junction on the well. The input falls from 42.6 to 36.6 fF (38.1 fF in two fingers),
+   V_L stays at 437 mV, and the lag falls to 3.2 degrees because the drains on da and db shrink.
+   The inversion coefficient of each device at 0.5 uA rises from 0.085 to 0.14 (from g_m/I_D and
+   g_mb/g_m at the operating point). At 10/1.6 um the input is 36.0 fF but V_L rises to 496 mV at
+   an inversion coefficient of 0.47. The narrower device also has a smaller well, which was not
+   drawn, so the node figures keep the present 87 fF of wells. v1 falls by 30 fF to 464 fF, which
+   still leaves no room for cap_cmim at 1 uA.
+
+Combined cell
+   The three changes together give the best node share for a given current. Variants of K = 4 to 8
+   use mirror units of 4.5/0.75 um, half the present ones, which halves the gate area on each
+   mirror diode. Their tails put the IP near the 9.5 uA aim only if the tail and DAC references
+   scale down with I_T, which the bias block and alpha_dac do not do today. The IP column keeps
+   today's 1.6 uA of references.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - I_T (uA)
+        - Cell (uA)
+        - V_L (mV)
+        - Lag (deg)
+        - C (fF)
+        - cap_cmim on v1, 116 / 40 fF wiring
+        - f0 at half cap_cmim (MHz)
+        - IP (uA)
+      * - present cell
+        - 1.0
+        - 1.98
+        - 435
+        - 3.9
+        - 352
+        - none / none
+        - 0.37 / 0.44
+        - 9.57
+      * - K = 2, repeated outputs
+        - 0.667
+        - 2.01
+        - 212
+        - 6.3
+        - 483
+        - none / 0%
+        - 0.45 / 0.52
+        - 9.64
+      * - K = 3, small outputs
+        - 0.5
+        - 1.96
+        - 145
+        - 7.8
+        - 527
+        - 10% / 24%
+        - 0.58 / 0.69
+        - 9.49
+      * - 20/0.8 um inputs
+        - 1.0
+        - 2.02
+        - 437
+        - 3.2
+        - 351
+        - none / none
+        - 0.39 / 0.47
+        - 9.68
+      * - 20/0.8 um, K = 3, small outputs
+        - 0.5
+        - 2.01
+        - 141
+        - 6.6
+        - 543
+        - 18% / 32%
+        - 0.63 / 0.76
+        - 9.67
+      * - same, K = 4, half mirror units
+        - 0.45
+        - 2.20
+        - 110
+        - 5.9
+        - 629
+        - 29% / 41%
+        - 0.73 / 0.88
+        - 10.31
+      * - same, K = 6
+        - 0.333
+        - 2.27
+        - 72.5
+        - 9.3
+        - 703
+        - 36% / 47%
+        - 0.81 / 0.98
+        - 10.56
+      * - same, K = 8
+        - 0.27
+        - 2.36
+        - 54.3
+        - 13.3
+        - 761
+        - 40% / 50%
+        - 0.87 / 1.05
+        - 10.87
+
+   With scaled references the last three rows draw 9.43, 9.49 and 9.70 uA. v2 is the lighter node
+   in every row, so v1 sets the share.
+
+Linearity and noise with a mirror gain
+   The output saturates at K I_T and the pair keeps its tanh of about 420 mV, so distortion for a
+   given input follows the pair's range, not I_T / G. A follower-integrator with its corner at 1
+   MHz and a 20 mV tone gave 0.067% THD with the present cell, 0.087% at K = 2, 0.107% at K = 3 and
+   0.141% at K = 4 (small outputs), which scales the section's 0.15% to at most 0.32%. The mirror
+   amplifies the pair's shot noise by K, so at about 2 uA a cell the input-referred noise at 1 MHz
+   rises from 554 nV/rtHz to 569, 615, 661, 694 and 751 nV/rtHz for K of 2, 3, 4, 6 and 8 (K = 6
+   and 8 with the 20/0.8 um inputs and half mirror units). At a given f0, C follows G, and the
+   noise power on a node rises by 1.05, 1.23, 1.42, 1.57 and 1.84 times. A mirror gain lowers I_T /
+   G but not the noise.
+
+Edge of oscillation with a mirror gain
+   A copy of the sos_ring bench with the combined cell and C1 and C2 re-sized (schematic) put the
+   edge at alpha 1.859 for K = 3 (C1 12 units, C2 15 units, f0 1086 kHz, edge spread 0.023 over
+   0.5x to 2x I_T) and 1.794 for K = 6 (21 and 23 units, 1048 kHz, spread 0.010), against 2.012 and
+   0.017 for the present section. At K = 8 the edge fell below 1.70 (q_ring 7.8 at alpha 1.5). The
+   kick ring fell from 8.3 mV to 5.4 and 4.0 mV, since the kick capacitor was not scaled. The loops
+   bench copy gave a follower-integrator phase margin of 83.9 degrees at K = 3 against 87.0. Over
+   40 mismatch samples the ratio of two cells' G spread by 6.0% (sigma) for the present cell, 4.6%
+   at K = 2, 5.3% for the combined cell at K = 3 and 6.6% at K = 6 with half mirror units, so the
+   edge's spread stays about as it is.
+
+Node budget at tt
+   No variant meets the budget. At about 2 uA a cell the best one keeps 18% cap_cmim on v1 with the
+   present wiring and 32% with 40 fF of wiring. Half of v1 in cap_cmim is reached only at K = 8
+   with 40 fF of wiring, references scaled to 0.27 uA and an edge below alpha 1.70, where the
+   mirror lag sets the edge and the noise power is 1.84 times today's. For the combined cell at K =
+   3, half of v1 needs G of 4.8 uS with 40 fF of wiring (I_T of 0.68 uA, about 12.2 uA for the IP)
+   and 5.8 uS with the present wiring (about 14.1 uA). The wlr_ota schematic and the section are
+   left as they were.
