@@ -517,23 +517,24 @@ Linearity and noise with a mirror gain
    The output saturates at K I_T and the pair keeps its tanh of about 420 mV, so distortion for a
    given input follows the pair's range, not I_T / G. A follower-integrator with its corner at 1
    MHz and a 20 mV tone gave 0.067% THD with the present cell, 0.087% at K = 2, 0.107% at K = 3 and
-   0.141% at K = 4 (small outputs), which scales the section's 0.15% to at most 0.32%. The mirror
-   amplifies the pair's shot noise by K, so at about 2 uA a cell the input-referred noise at 1 MHz
-   rises from 554 nV/rtHz to 569, 615, 661, 694 and 751 nV/rtHz for K of 2, 3, 4, 6 and 8 (K = 6
-   and 8 with the 20/0.8 um inputs and half mirror units). At a given f0, C follows G, and the
-   noise power on a node rises by 1.05, 1.23, 1.42, 1.57 and 1.84 times. A mirror gain lowers I_T /
-   G but not the noise.
+   0.141% at K = 4 (small outputs), and 0.086% and 0.106% for the combined cell at K = 3 and 6,
+   which scales the section's 0.15% to at most 0.32%. The mirror amplifies the pair's shot noise by
+   K, so at about 2 uA a cell the input-referred noise at 1 MHz rises from 554 nV/rtHz to 569, 615,
+   661, 694 and 751 nV/rtHz for K of 2, 3, 4, 6 and 8 (K = 6 and 8 with the 20/0.8 um inputs and
+   half mirror units). At a given f0, C follows G, and the noise power on a node rises by 1.05,
+   1.23, 1.42, 1.57 and 1.84 times. A mirror gain lowers I_T / G but not the noise.
 
 Edge of oscillation with a mirror gain
-   A copy of the sos_ring bench with the combined cell and C1 and C2 re-sized (schematic) put the
-   edge at alpha 1.859 for K = 3 (C1 12 units, C2 15 units, f0 1086 kHz, edge spread 0.023 over
-   0.5x to 2x I_T) and 1.794 for K = 6 (21 and 23 units, 1048 kHz, spread 0.010), against 2.012 and
-   0.017 for the present section. At K = 8 the edge fell below 1.70 (q_ring 7.8 at alpha 1.5). The
-   kick ring fell from 8.3 mV to 5.4 and 4.0 mV, since the kick capacitor was not scaled. The loops
-   bench copy gave a follower-integrator phase margin of 83.9 degrees at K = 3 against 87.0. Over
-   40 mismatch samples the ratio of two cells' G spread by 6.0% (sigma) for the present cell, 4.6%
-   at K = 2, 5.3% for the combined cell at K = 3 and 6.6% at K = 6 with half mirror units, so the
-   edge's spread stays about as it is.
+   A copy of the sos_ring bench with the cell and C1 and C2 re-sized (schematic) put the edge at
+   alpha 1.903 for K = 2 with repeated outputs (C1 6 units, C2 11 units, f0 997 kHz, edge spread
+   0.006 over 0.5x to 2x I_T). With the combined cell it put the edge at 1.859 for K = 3 (C1 12
+   units, C2 15 units, f0 1086 kHz, spread 0.023) and 1.794 for K = 6 (21 and 23 units, 1048 kHz,
+   spread 0.010), against 2.012 and 0.017 for the present section. At K = 8 the edge fell below
+   1.70 (q_ring 7.8 at alpha 1.5). The kick ring fell from 8.3 mV to 5.4 and 4.0 mV at K = 3 and 6, since the kick
+   capacitor was not scaled. The loops bench copy gave a follower-integrator phase margin of 83.9
+   degrees at K = 3 against 87.0. Over 40 mismatch samples the ratio of two cells' G spread by 6.0%
+   (sigma) for the present cell, 4.6% at K = 2, 5.3% for the combined cell at K = 3 and 6.6% at K =
+   6 with half mirror units, so the edge's spread stays about as it is.
 
 Node budget at tt
    No variant meets the budget. At about 2 uA a cell the best one keeps 18% cap_cmim on v1 with the
