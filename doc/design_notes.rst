@@ -530,11 +530,11 @@ Edge of oscillation with a mirror gain
    0.006 over 0.5x to 2x I_T). With the combined cell it put the edge at 1.859 for K = 3 (C1 12
    units, C2 15 units, f0 1086 kHz, spread 0.023) and 1.794 for K = 6 (21 and 23 units, 1048 kHz,
    spread 0.010), against 2.012 and 0.017 for the present section. At K = 8 the edge fell below
-   1.70 (q_ring 7.8 at alpha 1.5). The kick ring fell from 8.3 mV to 5.4 and 4.0 mV at K = 3 and 6, since the kick
-   capacitor was not scaled. The loops bench copy gave a follower-integrator phase margin of 83.9
-   degrees at K = 3 against 87.0. Over 40 mismatch samples the ratio of two cells' G spread by 6.0%
-   (sigma) for the present cell, 4.6% at K = 2, 5.3% for the combined cell at K = 3 and 6.6% at K =
-   6 with half mirror units, so the edge's spread stays about as it is.
+   1.70 (q_ring 7.8 at alpha 1.5). The kick ring fell from 8.3 mV to 5.4 and 4.0 mV at K = 3 and 6,
+   since the kick capacitor was not scaled. The loops bench copy gave a follower-integrator phase
+   margin of 83.9 degrees at K = 3 against 87.0. Over 40 mismatch samples the ratio of two cells' G
+   spread by 6.0% (sigma) for the present cell, 4.6% at K = 2, 5.3% for the combined cell at K = 3
+   and 6.6% at K = 6 with half mirror units, so the edge's spread stays about as it is.
 
 Node budget at tt
    No variant meets the budget. At about 2 uA a cell the best one keeps 18% cap_cmim on v1 with the
