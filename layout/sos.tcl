@@ -296,36 +296,41 @@ foreach net {vss vdd pd en} {
     spine $x $stack [tcl::mathfunc::min {*}[dict get $reach $net]]
 }
 
-# capacitors: C2 C2 C1 Ck C2 C2 in one column, top plates on TopMetal1
-# to the trunks, bottom plates of C1 and C2 on a metal5 bus to vss
+# capacitors in one column around C1 and the kick capacitor, top plates on TopMetal1
+# to the trunks, bottom plates of C1 and C2 on a metal5 bus to vss; the last unit of C2
+# is smaller and trims v2 to the capacitance of v1
 set unit 3.57
 set column 52.0
 set bus 56.5
-foreach net {v2 v2 v1 kick v2 v2} s {0 1 2 3 4 5} {
+set column_units {v2 3.57 v2 3.57 v2 3.57 v2 3.57 v1 3.57 kick 1.23 v2 3.57 v2 3.57 v2 3.57 v2 3.57 v2 2.2}
+set s 0
+foreach {net size} $column_units {
     set y [expr {-3.0 - 6.0 * $s}]
     set plate [expr {$net eq "kick" ? "v1" : $net}]
     set trunk [dict get $trunks $plate]
     rect m6 [expr {$trunk - 0.82}] [expr {$y - 0.82}] [expr {$column + 0.82}] [expr {$y + 0.82}]
     if {$net eq "kick"} {
         # the kick capacitor is below the generator's smallest size, so it is drawn here
-        set half [expr {1.23 / 2.0}]
+        set half [expr {$size / 2.0}]
         rect m5 [expr {$column - $half - 0.6}] [expr {$y - $half - 0.6}] [expr {$column + $half + 0.6}] [expr {$y + $half + 0.6}]
         rect mimcap [expr {$column - $half}] [expr {$y - $half}] [expr {$column + $half}] [expr {$y + $half}]
         rect mimcapcontact [expr {$column - $half + 0.04}] [expr {$y - $half + 0.04}] [expr {$column + $half - 0.04}] [expr {$y + $half - 0.04}]
         via 4 [dict get $spines kick_b] $y
         dict lappend reach kick_b $y
     } else {
-        device c$s cap_cmim $column $y [list w $unit l $unit]
-        rect m5 [expr {$column + $unit / 2.0}] [expr {$y - 0.5}] [expr {$bus + 0.5}] [expr {$y + 0.5}]
+        device c$s cap_cmim $column $y [list w $size l $size]
+        rect m5 [expr {$column + $size / 2.0}] [expr {$y - 0.5}] [expr {$bus + 0.5}] [expr {$y + 0.5}]
     }
     via 5 $trunk $y 0.62
     via 4 $trunk $y
     dict lappend reach $plate $y
+    incr s
 }
 set vss_y [dict get $bands d1_below vss]
-rect m5 [expr {$bus - 0.5}] -3.5 [expr {$bus + 0.5}] -33.5
-via 4 $bus -33.0
-spine $bus -33.0 $vss_y
+set last [expr {-3.0 - 6.0 * ($s - 1)}]
+rect m5 [expr {$bus - 0.5}] -3.5 [expr {$bus + 0.5}] [expr {$last - 0.5}]
+via 4 $bus $last
+spine $bus $last $vss_y
 via 3 $bus $vss_y
 rect m3 [dict get $spines vss] [expr {$vss_y - 0.1}] [expr {$bus + 0.145}] [expr {$vss_y + 0.1}]
 

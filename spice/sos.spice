@@ -9,19 +9,22 @@ xfi2 v1 v2 v2 tail_fi2 pd en vdd vss wlr_ota
 xfb1 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 xfb2 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 
-* node capacitance at tt, 1 uA tails, wlr_ota V_L = 421 mV, on the extracted core
-* wlr_ota input 42.6 fF without its well, which Magic does not extract; output 21.5 fF
-* v1: 4 inputs 170.4, 3 outputs 64.5, kick cap 2.5, wiring 116, c1 21.8
-* v2: 3 inputs 127.8, 1 output 21.5, hair cell 20.0, wiring 77, c2 87
-* both nodes count the next-stage wlr_ota input placed by the testbench (53.6)
-* the wiring of v1 leaves no room for 383 fF a node, so c1 is one unit, and c2 is four
-* units, with which the calibration at tt finds the schematic's code (22)
-* c1 and c2 are units of 3.57 um, interleaved in one column around the kick capacitor
+* node capacitance at tt, 1 uA tails, wlr_ota V_L = 421 mV, on the extracted core with its
+* input wells counted (nodes bench, the wells from the stand-in that layout/sos.tcl writes)
+* v1 carries four inputs, three outputs and 116 fF of wiring against three inputs, one output
+* and 77 fF on v2, 567 fF against 481 fF with c2 at four units, so c2 takes eight units and a
+* 2.2 um trim unit to bring v2 to v1; c1 stays one unit
+* c1 and c2 are units of 3.57 um in one column around the kick capacitor
 xc1 v1 vss cap_cmim w=3.57e-6 l=3.57e-6
 xc2a v2 vss cap_cmim w=3.57e-6 l=3.57e-6
 xc2b v2 vss cap_cmim w=3.57e-6 l=3.57e-6
 xc2c v2 vss cap_cmim w=3.57e-6 l=3.57e-6
 xc2d v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2e v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2f v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2g v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2h v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+xc2t v2 vss cap_cmim w=2.2e-6 l=2.2e-6
 
 * power-down of the output mirrors, long devices for low leakage
 xen_n en pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
