@@ -353,6 +353,17 @@ Well capacitance that extraction leaves out
    silicon until the wiring of v1 and the split wells are cut down, which stands open in
    signoff/pending.
 
+Input wells counted by a stand-in
+   layout/sos.tcl now writes one instance of the kit's well-to-substrate junction (ddnwpsub) for
+   each drawn input well, and every deck that holds sos includes it beside sos. A well of 3.5 by
+   12.1 um holds 18.6 fF at 0.6 V and tt (23.3 fF at 0 V), so v1 carries 149 fF, v2 112 fF and
+   vin_m 37 fF, against the 87 and 65 fF estimated from area and perimeter alone. With C2 at four
+   units the nodes bench read 567 fF on v1 and 481 fF on v2 (16.5%), the sos_ring edge rose to
+   alpha 2.12 to 2.14 (2.16 is the top of the accepted range) and the cal bench at tt found code
+   28, Q 2.09 and f0 723 kHz. C2 now takes eight units and a trim unit of 2.2 um, so the nodes
+   agree within 0.75%, the edge is 1.93 to 1.97, and the cal bench at tt finds code 19, Q 1.954,
+   f0 658 kHz and 9.45 uA (extracted core, ``signoff sim`` at tt, before the CI run).
+
 Time step on a mismatch sample of the extracted core
    The first CI run on the extracted core stopped mismatch sample 1 at tt with a time step too
    small at 90 us, in the search. A node shunt of 1 TOhm (rshunt) let the same deck run to the
