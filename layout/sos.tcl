@@ -129,7 +129,7 @@ proc narrow {name type w l x y gate drain source ring below above} {
     tap [expr {$x - $rx}] $y $below $ring
 }
 
-# lines and tracks from the collected vias to the spine of their net
+# lines and tracks from the collected vias to the spines of their net
 proc tracks {} {
     set reach {}
     dict for {key xs} $::taps {
@@ -139,9 +139,10 @@ proc tracks {} {
             lappend xs $::edge
         }
         if {[dict exists $::spines $net]} {
-            set spine [dict get $::spines $net]
-            lappend xs $spine
-            via 3 $spine $y
+            foreach spine [dict get $::spines $net] {
+                lappend xs $spine
+                via 3 $spine $y
+            }
             dict lappend reach $net $y
         }
         rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.1}] \
@@ -168,32 +169,34 @@ set bands [dict create \
     row_a [dict create da [expr {$ya + 3.0}] db [expr {$ya + 2.0}] tail [expr {$ya + 1.0}] inp [expr {$ya - 1.0}] vss [expr {$ya - 2.0}] inn [expr {$ya - 3.0}]] \
     row_a_gate [dict create vss [expr {$ya + 5.22}]] \
     ab [dict create pd -7.0 en -7.5] \
-    row_b [dict create pg [expr {$yb + 1.5}] out $yb vdd [expr {$yb - 1.5}]] \
+    row_b [dict create vdd [expr {$yb + 1.5}] pg $yb out [expr {$yb - 1.5}]] \
     row_b_gate [dict create pgate [expr {$yb + 3.22}]] \
     bc [dict create pgate -17.2 pg -17.7 vdd -18.2 da -18.7 db -19.2] \
     row_c [dict create out [expr {$yc + 1.8}] sa [expr {$yc + 1.2}] pg [expr {$yc + 0.6}] sb $yc \
         da [expr {$yc - 0.6}] db [expr {$yc - 1.2}] vss [expr {$yc - 1.8}]] \
     row_c_gate [dict create tail [expr {$yc + 5.22}]]]
-set spines {vss 31.0 vdd 31.6 pd 32.2 en 32.8 tail 33.4 out 35.2 da 35.8 db 36.4 pgate 37.0 pg 37.6}
 
-# the inputs and the output leave on their lines at the right edge, and the sos level takes them to the trunks
-set edge 38.2
-set exits {row_a {inp inn} row_b {out}}
+# ports leave on their lines at the left edge, internal spines run over the right end of the rows
+set spines {tail -1.1 out -0.5 vss 25.0 vdd 25.6 pd 26.2 en 26.8 da 27.4 db 28.0 pgate 28.6 pg 29.2}
+set edge -2.2
+set exits {row_a {inp inn} row_b {out} row_c_gate {tail}}
 set top 6.2
 set bottom -31.3
+set right 29.6
 
-# input pairs, each half of a device in its own well, ABBA between dummy wells
+# input pairs, each half of a device in its own well, BAAB between dummy wells;
+# the two wells of inp lie 1 um apart, which NW.b allows for one net
 set pin {sg13_lv_pmos 10 0.4 2}
 wide dummy_left {*}$pin 0 $ya vss {vss vss vss} vss row_a
-wide ma1 {*}$pin 5.5 $ya vss {da tail da} inp row_a
-wide mb1 {*}$pin 11 $ya vss {db tail db} inn row_a
-wide mb2 {*}$pin 16.5 $ya vss {db tail db} inn row_a
-wide ma2 {*}$pin 22 $ya vss {da tail da} inp row_a
-wide dummy_right {*}$pin 27.5 $ya vss {vss vss vss} vss row_a
+wide mb1 {*}$pin 5.5 $ya vss {db tail db} inn row_a
+wide ma1 {*}$pin 11 $ya vss {da tail da} inp row_a
+wide ma2 {*}$pin 15.5 $ya vss {da tail da} inp row_a
+wide mb2 {*}$pin 21 $ya vss {db tail db} inn row_a
+wide dummy_right {*}$pin 26.5 $ya vss {vss vss vss} vss row_a
 
-# output mirror and power-down switches
-wide p1 sg13_lv_pmos 6 0.5 2 6 $yb pgate {pg vdd pg} vdd row_b
-wide p2 sg13_lv_pmos 6 0.5 2 11 $yb pgate {out vdd out} vdd row_b
+# output mirror and power-down switches, drains on the middle stripe
+wide p2 sg13_lv_pmos 6 0.5 2 6 $yb pgate {vdd out vdd} vdd row_b
+wide p1 sg13_lv_pmos 6 0.5 2 11 $yb pgate {vdd pg vdd} vdd row_b
 narrow psw sg13_lv_pmos 0.3 0.13 17 $yb pd pgate pg vdd bc ab
 narrow pen sg13_lv_pmos 0.3 1 22 $yb en pgate vdd vdd bc ab
 
@@ -211,8 +214,6 @@ dict for {net ys} $reach {
     set x [dict get $spines $net]
     if {$net in {vss vdd pd en}} {
         spine $x $top $bottom
-    } elseif {$net eq "tail"} {
-        spine $x [tcl::mathfunc::max {*}$ys] $bottom
     } else {
         spine $x [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys]
     }
@@ -220,42 +221,98 @@ dict for {net ys} $reach {
 set exits {}
 save ota
 
-# sos: the four amplifiers stacked, their ports on metal3 to the trunks
+# sos: FI1 and FI2 below, FB1 and FB2 flipped above them so that the input rows face each
+# other; the left column is mirrored, and every port meets its trunk in the channel between
 load sos -force
-set pitch 38.8
+set mirror $right
+set gap 14.2
+set exit_left [expr {$mirror - $edge}]
+set trunks {vin_m 32.3 tail_fi1 32.9 v1 33.5 kick_b 35.6}
+
+# capacitor column in the channel: C2 units around C1, the kick capacitor beside C1
+set unit 2.6
+set plate [expr {$unit + 1.2}]
+set column [expr {37.1 + $plate / 2.0}]
+set v2 [expr {37.1 + $plate + 0.85}]
+dict set trunks v2 $v2
+dict set trunks tail_fi2 [expr {$v2 + 0.6}]
+dict set trunks tail_fb $column
+set exit_right [expr {$v2 + 1.1}]
+set origin [expr {$exit_right - $edge}]
+
 set ports {
     xfi1 {inp vin_m inn v1 out v1 tail tail_fi1}
+    xfi2 {inp v1 inn v2 out v2 tail tail_fi2}
     xfb1 {inp v1 inn v2 out v1 tail tail_fb}
     xfb2 {inp v1 inn v2 out v1 tail tail_fb}
-    xfi2 {inp v1 inn v2 out v2 tail tail_fi2}
 }
-set trunks {v1 40.0 tail_fi1 40.6 vin_m 41.2 tail_fi2 41.8 tail_fb 42.4 v2 43.0
-            kick 43.6 mute 44.2 vin 44.8 mute_b 46.0 hold_mid 46.6 hold_top 47.2}
+set places [dict create \
+    xfi1 [list h $mirror 0 1 $exit_left] \
+    xfi2 [list {} $origin 0 1 $exit_right] \
+    xfb1 [list 180 $mirror $gap -1 $exit_left] \
+    xfb2 [list v $origin $gap -1 $exit_right]]
+set exit_y [dict create inp [dict get $bands row_a inp] inn [dict get $bands row_a inn] \
+    out [dict get $bands row_b out] tail [dict get $bands row_c_gate tail]]
+
 set reach {}
-foreach name {xfi1 xfb1 xfb2 xfi2} k {0 1 2 3} {
-    set y0 [expr {-$k * $pitch}]
-    box 0 [um $y0] 0 [um $y0]
-    getcell ota child 0 0
+dict for {name place} $places {
+    lassign $place orient x0 y0 sy exit
+    box [um $x0] [um $y0] [um $x0] [um $y0]
+    getcell ota child 0 0 {*}$orient
     identify $name
     dict for {port net} [dict get $ports $name] {
-        if {$port eq "tail"} {
-            set x [dict get $spines tail]
-            set y [expr {$y0 + $bottom - 0.5}]
-            spine $x [expr {$y0 + $bottom}] $y
-            via 3 $x $y
-        } else {
-            set x $edge
-            set y [expr {$y0 + [dict get $bands [expr {$port eq "out" ? "row_b" : "row_a"}] $port]}]
-        }
+        set y [expr {$y0 + $sy * [dict get $exit_y $port]}]
         set trunk [dict get $trunks $net]
         via 3 $trunk $y
-        rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$trunk + 0.145}] [expr {$y + 0.1}]
+        rect m3 [expr {min($exit, $trunk) - 0.145}] [expr {$y - 0.1}] [expr {max($exit, $trunk) + 0.145}] [expr {$y + 0.1}]
         dict lappend reach $net $y
     }
 }
 
+# shared spines of each column, joined across the gap between the rows
+set shared {}
+foreach net {vss vdd pd en} {
+    set local [dict get $spines $net]
+    set xs [list [expr {$mirror - $local}] [expr {$origin + $local}]]
+    foreach x $xs {
+        spine $x $top [expr {$gap - $top}]
+    }
+    dict set shared $net $xs
+}
+
+set centre 7.1
+set pitch [expr {$unit + 1.25}]
+set stack [concat [lrepeat 6 v2] v1 [lrepeat 6 v2]]
+set middle [expr {([llength $stack] - 1) / 2.0}]
+foreach net $stack k [lsearch -all $stack *] {
+    set y [expr {$centre + ($middle - $k) * $pitch}]
+    device c$k cap_cmim $column $y [list w $unit l $unit]
+    set trunk [dict get $trunks $net]
+    rect m6 [expr {min($trunk, $column) - 0.82}] [expr {$y - 0.82}] [expr {max($trunk, $column) + 0.82}] [expr {$y + 0.82}]
+    via 5 $trunk $y 0.62
+    via 4 $trunk $y
+    dict lappend reach $net $y
+}
+
+# bottom plates on one metal5 strip, taken down to vss on metal4
+set high [expr {$centre + $middle * $pitch + $plate / 2.0}]
+set low [expr {$centre - $middle * $pitch - $plate / 2.0}]
+rect m5 [expr {$column - $plate / 2.0}] [expr {$low - 0.8}] [expr {$column + $plate / 2.0}] $high
+via 4 $column [expr {$low - 0.45}]
+
+# the kick capacitor is below the generator's smallest size, so it is drawn here,
+# and its bottom plate leaves on metal5 below it
+set kick [dict get $trunks kick_b]
+set half [expr {1.23 / 2.0}]
+rect m5 [expr {$kick - $half - 0.6}] [expr {$centre - $half - 0.6}] [expr {$kick + $half + 0.6}] [expr {$centre + $half + 0.6}]
+rect m5 [expr {$kick - 0.3}] [expr {$centre - $half - 1.6}] [expr {$kick + 0.3}] $centre
+rect mimcap [expr {$kick - $half}] [expr {$centre - $half}] [expr {$kick + $half}] [expr {$centre + $half}]
+rect mimcapcontact [expr {$kick - $half + 0.04}] [expr {$centre - $half + 0.04}] [expr {$kick + $half - 0.04}] [expr {$centre + $half - 0.04}]
+via 4 $kick [expr {$centre - $half - 1.25}]
+dict lappend reach kick_b [expr {$centre - $half - 1.25}]
+
 # inverters, input switch and hold divider below the amplifiers
-set y1 [expr {-3 * $pitch + $bottom - 1.0}]
+set y1 [expr {$bottom - 1.0}]
 set bands [dict create \
     d1_above [dict create pd [expr {$y1 - 0.7}] kick [expr {$y1 - 1.2}] mute [expr {$y1 - 1.7}] mute_b [expr {$y1 - 2.2}]] \
     d1_below [dict create en [expr {$y1 - 8.5}] vss [expr {$y1 - 9.0}] vdd [expr {$y1 - 9.5}] kick_b [expr {$y1 - 10.0}] \
@@ -264,7 +321,10 @@ set bands [dict create \
     d2_below [dict create hold_mid [expr {$y1 - 20.5}] hold_top [expr {$y1 - 21.0}] vss [expr {$y1 - 21.5}] vdd [expr {$y1 - 22.0}]]]
 set yd1 [expr {$y1 - 5.0}]
 set yd2 [expr {$y1 - 17.0}]
-set spines [dict merge [dict filter $spines key vss vdd pd en] $trunks {kick_b 52.915 vss_gate 31.0 hold_mid_gate 46.6}]
+set spines [dict merge $shared [dict filter $trunks key vin_m kick_b] \
+    {kick 43.6 mute 44.2 vin 44.8 mute_b 46.0 hold_mid 46.6 hold_top 47.2 hold_mid_gate 46.6}]
+dict lappend spines vss $column
+dict set spines vss_gate $column
 
 narrow en_n sg13_lv_nmos 0.3 0.5 1.5 $yd1 pd en vss vss d1_below d1_above
 narrow en_p sg13_lv_pmos 0.6 0.5 6.0 $yd1 pd en vdd vdd d1_below d1_above
@@ -281,61 +341,40 @@ narrow hold_d1 sg13_lv_pmos 0.15 20 12.0 $yd2 hold_mid_gate hold_mid hold_top vd
 narrow hold_d2 sg13_lv_pmos 0.15 20 37.5 $yd2 vss_gate vss hold_mid hold_mid d2_below d1_below
 
 set alias {vss_gate vss hold_mid_gate hold_mid}
+set below {}
 dict for {net ys} [tracks] {
     if {[dict exists $alias $net]} {set net [dict get $alias $net]}
+    dict lappend below $net {*}$ys
+}
+
+# shared spines down to the lines of the inverters, the bottom plates' strip to vss
+dict for {net xs} $shared {
+    foreach x $xs {
+        spine $x $bottom [tcl::mathfunc::min {*}[dict get $below $net]]
+    }
+}
+spine $column [expr {$low - 0.45}] [tcl::mathfunc::min {*}[dict get $below vss]]
+
+# trunks, and every port labelled on metal4 at the lower end of its trunk or spine
+dict for {net ys} $below {
+    if {$net in {vss vdd pd en}} continue
     dict lappend reach $net {*}$ys
 }
-
-# shared lines of the amplifiers across the gaps and down to the inverters
-set stack [expr {-3 * $pitch + $bottom}]
-foreach net {vss vdd pd en} {
-    set x [dict get $spines $net]
-    for {set k 0} {$k < 3} {incr k} {
-        spine $x [expr {-$k * $pitch + $bottom}] [expr {-($k + 1) * $pitch + $top}]
-    }
-    spine $x $stack [tcl::mathfunc::min {*}[dict get $reach $net]]
+dict set trunks vss [lindex [dict get $shared vss] 0]
+foreach net {vdd pd} {
+    dict set trunks $net [lindex [dict get $shared $net] 0]
+    dict set reach $net [dict get $below $net]
 }
-
-# capacitors: C2 C2 C1 Ck C2 C2 in one column, top plates on TopMetal1
-# to the trunks, bottom plates of C1 and C2 on a metal5 bus to vss
-set unit 3.57
-set column 52.0
-set bus 56.5
-foreach net {v2 v2 v1 kick v2 v2} s {0 1 2 3 4 5} {
-    set y [expr {-3.0 - 6.0 * $s}]
-    set plate [expr {$net eq "kick" ? "v1" : $net}]
-    set trunk [dict get $trunks $plate]
-    rect m6 [expr {$trunk - 0.82}] [expr {$y - 0.82}] [expr {$column + 0.82}] [expr {$y + 0.82}]
-    if {$net eq "kick"} {
-        # the kick capacitor is below the generator's smallest size, so it is drawn here
-        set half [expr {1.23 / 2.0}]
-        rect m5 [expr {$column - $half - 0.6}] [expr {$y - $half - 0.6}] [expr {$column + $half + 0.6}] [expr {$y + $half + 0.6}]
-        rect mimcap [expr {$column - $half}] [expr {$y - $half}] [expr {$column + $half}] [expr {$y + $half}]
-        rect mimcapcontact [expr {$column - $half + 0.04}] [expr {$y - $half + 0.04}] [expr {$column + $half - 0.04}] [expr {$y + $half - 0.04}]
-        via 4 [dict get $spines kick_b] $y
-        dict lappend reach kick_b $y
-    } else {
-        device c$s cap_cmim $column $y [list w $unit l $unit]
-        rect m5 [expr {$column + $unit / 2.0}] [expr {$y - 0.5}] [expr {$bus + 0.5}] [expr {$y + 0.5}]
-    }
-    via 5 $trunk $y 0.62
-    via 4 $trunk $y
-    dict lappend reach $plate $y
+dict set reach vss [dict get $below vss]
+dict for {net x} [dict filter $spines key kick mute vin mute_b hold_mid hold_top] {
+    dict set trunks $net $x
 }
-set vss_y [dict get $bands d1_below vss]
-rect m5 [expr {$bus - 0.5}] -3.5 [expr {$bus + 0.5}] -33.5
-via 4 $bus -33.0
-spine $bus -33.0 $vss_y
-via 3 $bus $vss_y
-rect m3 [dict get $spines vss] [expr {$vss_y - 0.1}] [expr {$bus + 0.145}] [expr {$vss_y + 0.1}]
-
-# trunks, and every port labelled on metal4 at the lower end of its line
 dict for {net ys} $reach {
-    if {$net in {vss vdd pd en}} continue
-    spine [dict get $spines $net] [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys]
+    if {$net in {vss vdd pd}} continue
+    spine [dict get $trunks $net] [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys]
 }
 foreach net {vin vin_m v1 v2 kick mute pd tail_fi1 tail_fi2 tail_fb vdd vss} {
-    set x [dict get $spines $net]
+    set x [dict get $trunks $net]
     set y [tcl::mathfunc::min {*}[dict get $reach $net]]
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c m4

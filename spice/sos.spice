@@ -9,25 +9,31 @@ xfi2 v1 v2 v2 tail_fi2 pd en vdd vss wlr_ota
 xfb1 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 xfb2 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 
-* node capacitance at tt, 1 uA tails, wlr_ota V_L = 421 mV, on the extracted core
-* wlr_ota input 42.6 fF without its well, which Magic does not extract; output 21.5 fF
-* v1: 4 inputs 170.4, 3 outputs 64.5, kick cap 2.5, wiring 116, c1 21.8
-* v2: 3 inputs 127.8, 1 output 21.5, hair cell 20.0, wiring 77, c2 87
-* both nodes count the next-stage wlr_ota input placed by the testbench (53.6)
-* the wiring of v1 leaves no room for 383 fF a node, so c1 is one unit, and c2 is four
-* units, with which the calibration at tt finds the schematic's code (22)
-* c1 and c2 are units of 3.57 um, interleaved in one column around the kick capacitor
-xc1 v1 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2a v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2b v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2c v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2d v2 vss cap_cmim w=3.57e-6 l=3.57e-6
+* node capacitance at 1 MHz and tt on the extracted core, input wells counted (nodes bench)
+* without c1 and c2, v1 carries 505 fF and v2 388 fF: four inputs and three outputs on v1,
+* three inputs, one output and the hair cell on v2, and 80 fF of wiring on v1 against 61
+* c2 makes up the difference, and c1 is a single unit, so the unit is kept small: twelve
+* units of 2.6 um against one leave 515 fF on each node, 0.1% apart
+* the units lie in one column with c1 in the middle and the kick capacitor beside it
+xc1 v1 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2a v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2b v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2c v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2d v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2e v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2f v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2g v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2h v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2i v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2j v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2k v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2l v2 vss cap_cmim w=2.6e-6 l=2.6e-6
 
 * power-down of the output mirrors, long devices for low leakage
 xen_n en pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xen_p en pd vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
 
-* kick: 2.47 fF of about 430 fF steps v1 by vdd / 175
+* kick: 2.47 fF of about 515 fF steps v1 by vdd / 210
 * the inverter drives only the kick capacitor, so it is small, slow and long against leakage
 xkn kick_b kick vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 xkp kick_b kick vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
