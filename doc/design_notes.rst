@@ -366,3 +366,23 @@ Planted kick capacitor fault after the layout
    listed miss. The circuit fault that moves a model figure is now a slip in the bias block
    (the dac reference sink drawn at the width of its neighbour), caught by alpha_lsb on a bench
    of seven seconds.
+
+Node mismatch of the stacked core
+   The stacked floorplan loaded v1 with 567 fF and v2 with 481 fF on the nodes bench (16.5%
+   apart), with 116 fF of wiring on v1 and 75 fF on v2. Most of that wiring lay inside the
+   amplifiers, because every input and output line crossed the whole cell to the trunks at its
+   right edge, and the output crossed it twice between its two rows. The core is now drawn as
+   two columns of two amplifiers, FI1 and FI2 below and FB1 and FB2 flipped above them, with the
+   left column mirrored. The input rows face each other, and every port leaves at the inner
+   edge into one channel that holds the v1 and v2 trunks and the capacitor column. The output
+   and tail spines sit at that edge, and the output mirror has its drain on the middle stripe.
+   Magic extracts 80 fF of wiring on v1 and 61 fF on v2, 2.4 fF of it between them, on a core
+   of 74 by 100 um.
+
+   The wiring that is left belongs to the amplifiers' own ports. An input costs 13 to 14 fF,
+   about 6.4 fF of it between the well ring and the outer drain stripes of the generator's
+   device, and an output costs 6.7 fF. With seven ports on v1 against four on v2, v1 stays above
+   50 fF of wiring and 19 fF above v2. C2 takes up the difference of 117 fF with twelve units
+   of 2.6 um against the single unit of C1, which brings both nodes to 515 fF at tt (0.1% apart)
+   and puts the edge of sos_ring at 1.93 to 1.96 over the corners. Fewer and larger units would
+   match as well, but C1 would grow with the unit and lower f0.
