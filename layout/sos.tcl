@@ -280,6 +280,8 @@ foreach net {vss vdd pd en} {
     dict set shared $net $xs
 }
 
+# units, each top plate on TopMetal1 to its trunk; the pitch leaves the 1.64 um of
+# TopMetal1 that the MIM contacts of neighbours need, and their metal5 plates merge
 set centre 7.1
 set pitch [expr {$unit + 1.25}]
 set stack [concat [lrepeat 6 v2] v1 [lrepeat 6 v2]]
