@@ -264,3 +264,73 @@ was run on the shortest bench that shows it, and each held, so each has a row he
        search waits for its end)
      - met: pd stays below 16 mV through the search after pd_req rises, and the code
        calibrated there gives Q 1.81 to 2.15 at 0.5x and 2x I_T
+
+Fourth reading: the drawn core, its node capacitance and the search range
+-------------------------------------------------------------------------
+
+The drawn core showed nodes about 90% parasitic, input wells that the extraction leaves out, a
+mismatch sample whose edge left the accepted range and one whose untrimmed Q left the cal bench
+with no figure. The plan's fourth revision answered that, and a reading of it with those
+measurements beside it gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 20 11
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - With the nominal edge centred and edges accepted to the top of the DAC, an edge at code
+       63 trims to I_alpha / I_T = 1.80, and a part whose edge lies at 2.18 trims to 1.62
+       whatever the pedestal. Both oscillate rail to rail after a burst (R11).
+     - serious
+     - Accepted edges stop at 1.6 + N_B LSB in I_alpha / I_T, 8 codes above nominal; cal_err
+       wherever the trimmed ratio passes 1.6, in the logic and the model, for every N_B; yield
+       from a smaller edge spread and a wider safe window.
+     - logic bench (edges at and outside the accepted range, EDGE_HIGH 58 at N_B 28); model
+       yield (``make yield``)
+     - open: the logic bench covers the bound at the present N_B only, and the model's yield
+       has no record per draw yet
+   * - D2
+     - Smaller input devices would free room for cap_cmim, but they raise the edge's spread 1.7
+       to 2.5 times against an 8-code window, and a larger I_T costs about 12.4 uA.
+     - serious
+     - Input area stays. The room is sought from a smaller V_L with a larger C and from shorter
+       wiring.
+     - nodes bench (sos_mim_share); cal bench (f0_tt); the cell attempts of the design notes
+       (Node budget), ota, sos_ring and loops benches at tt
+     - open: no cell within the 10 uA supply row gives half of v1 in cap_cmim (3.5% now, at
+       most 32% in the attempts); listed in signoff/pending
+   * - D3
+     - A stand-in built from well area and perimeter alone leaves out the corner term, about
+       4.4 fF a well, so f0 reads about 7.6% high and v1 is 2.2% heavier than v2 while a bench
+       reports a 1% match.
+     - serious
+     - The layout script gives each input net's wells, and the stand-in is the kit's junction
+       model with its corner term, one instance a well, biased by its node.
+     - layout/sos.tcl (wells printed, build/layout/sos_wells.spice written); nodes bench
+       (sos_node_match); every deck that holds sos
+     - met: 18.6 fF a well at 0.6 V and tt; v1 and v2 within 0.75% at tt
+   * - D4
+     - An f0 trim placed after an f0 of 0.95 MHz at tt raises every tail by 5.3% and i_active
+       to 10.07 uA; the 250 kHz clock aliases a 1 MHz count to DC.
+     - serious
+     - f0 at tt is 1.00 to 1.08 MHz before any trim, so a trim only lowers I_T there; the trim
+       counts a per-cycle comparator in its own clock domain.
+     - cal bench (f0_tt, i_active, cal_time)
+     - open: f0 is 658 kHz at tt with the wells counted, so f0_tt is listed in
+       signoff/pending; the f0 trim is not built
+   * - D5
+     - A circuit fault that patches only the layout script of a drawn block breaks LVS whatever
+       its row shows, and a broken common centroid passes DRC and LVS and moves no simulated
+       figure.
+     - serious
+     - A circuit fault in a drawn block patches its schematic and its layout together; a
+       layout fault is one that a check catches.
+     - kick_cap_wide (spice/sos.spice and layout/sos.tcl, kick_ring); input_wells_touching
+       (LVS)
+     - see the faults in doc/verification.rst

@@ -9,28 +9,31 @@ xfi2 v1 v2 v2 tail_fi2 pd en vdd vss wlr_ota
 xfb1 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 xfb2 v1 v2 v1 tail_fb pd en vdd vss wlr_ota
 
-* node capacitance at tt, 1 uA tails, wlr_ota V_L = 421 mV, on the extracted core with its
-* input wells counted (nodes bench, the wells from the stand-in that layout/sos.tcl writes)
-* v1 carries four inputs, three outputs and 116 fF of wiring against three inputs, one output
-* and 77 fF on v2, 567 fF against 481 fF with c2 at four units, so c2 takes eight units and a
-* 2.2 um trim unit to bring v2 to v1; c1 stays one unit
-* c1 and c2 are units of 3.57 um in one column around the kick capacitor
-xc1 v1 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2a v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2b v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2c v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2d v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2e v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2f v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2g v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2h v2 vss cap_cmim w=3.57e-6 l=3.57e-6
-xc2t v2 vss cap_cmim w=2.2e-6 l=2.2e-6
+* node capacitance at 1 MHz and tt on the extracted core, input wells counted (nodes bench)
+* without c1 and c2, v1 carries 505 fF and v2 388 fF: four inputs and three outputs on v1,
+* three inputs, one output and the hair cell on v2, and 80 fF of wiring on v1 against 61
+* c2 makes up the difference, and c1 is a single unit, so the unit is kept small: twelve
+* units of 2.6 um against one leave 515 fF on each node, 0.1% apart
+* the units lie in one column with c1 in the middle and the kick capacitor beside it
+xc1 v1 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2a v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2b v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2c v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2d v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2e v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2f v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2g v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2h v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2i v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2j v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2k v2 vss cap_cmim w=2.6e-6 l=2.6e-6
+xc2l v2 vss cap_cmim w=2.6e-6 l=2.6e-6
 
 * power-down of the output mirrors, long devices for low leakage
 xen_n en pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xen_p en pd vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
 
-* kick: 2.47 fF of about 430 fF steps v1 by vdd / 175
+* kick: 2.47 fF of about 515 fF steps v1 by vdd / 210
 * the inverter drives only the kick capacitor, so it is small, slow and long against leakage
 xkn kick_b kick vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 xkp kick_b kick vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
