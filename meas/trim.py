@@ -112,10 +112,15 @@ def search(environment, folder):
     return edge, max(edge - back_off(), 0)
 
 
-def measure_q(code, environment, folder, step=40e-3):
+def measure_ring(code, environment, folder, step=40e-3):
+    """(q, f0) of the ring-down of a 40 mV step at a fixed code."""
     stimulus = f"vsig sig 0 pwl(0 {{vdd/2}} 5u {{vdd/2}} 5.01u {{vdd/2 + {step}}})\nvkick kick 0 0\n"
     time, bp = record(code, environment, folder, "step", stimulus, "10n 35u 0 20n")
-    return ringdown(time, bp, start=5e-6)[0]
+    return ringdown(time, bp, start=5e-6)
+
+
+def measure_q(code, environment, folder):
+    return measure_ring(code, environment, folder)[0]
 
 
 def moved(corner_header, folder, name, temp, vdd):
@@ -137,14 +142,15 @@ ENDS = {"cold": (-20, 1.08), "hot": (85, 1.32)}
 
 
 def retained(environment, folder):
-    """Code found at one end of the range, Q measured with it at the other, both ways."""
+    """Code found at one end of the range, Q and f0 measured with it at the other, both ways."""
     found = {}
     headers = {end: moved(environment["header"], folder, end, *point) for end, point in ENDS.items()}
     for end, other, figure in (("cold", "hot", "q_retained_warming"), ("hot", "cold", "q_retained_cooling")):
         edge, code = search(dict(environment, header=headers[end]), folder)
         found[f"edge_code_{end}"] = edge
         found[f"trim_code_{end}"] = code
-        found[figure] = measure_q(code, dict(environment, header=headers[other]), folder)
+        found[figure], f0 = measure_ring(code, dict(environment, header=headers[other]), folder)
+        found[f"f0_{other}_khz"] = f0 / 1e3
     return found
 
 
