@@ -60,12 +60,17 @@ print q_ring f0_khz bp_offset_mv sos_supply_ua
 linearize bp
 wrdata ring.txt bp
 
-* edge of oscillation at 0.5x, 1x and 2x I_T: growth of a kicked ring against alpha
-* alpha is bracketed in steps of 0.05 and the bracket halved four times (0.003), then the
-* growth is interpolated inside it; times follow 1/I_T so every current sees the same periods
+* edge of oscillation at 1x, 0.5x and 2x I_T: growth of a kicked ring against alpha
+* alpha is bracketed on a grid of 0.05 between 1.70 and 2.30 and the bracket halved four times
+* (0.003), then the growth is interpolated inside it; times follow 1/I_T so every current sees
+* the same periods
+* the scan starts at 2.00 and goes up or down to the lowest grid point that grows; the other
+* currents start from the 1x bracket, which saves runs but gives the same bracket as a scan
+* from 1.70 while the growth rises with alpha
 * results are kept in shell variables because every tran starts a new plot
 alterparam tstep=1
-foreach scale 0.5 1 2
+set scan_from = 2.00
+foreach scale 1 0.5 2
   let value = 1e-6*$scale
   set itail_now = "$&value"
   let value = 5e-6/$scale
@@ -92,7 +97,7 @@ foreach scale 0.5 1 2
   set alpha_high = 0
   set growth_low = 0
   set growth_high = 0
-  set alpha_now = 1.70
+  set alpha_now = $scan_from
   set runs = 0
   set halvings = 0
   while $runs < 18
@@ -115,15 +120,28 @@ foreach scale 0.5 1 2
       set alpha_low = $alpha_now
       set growth_low = $growth_now
     end
-    if ($alpha_high = 0) & ($runs < 12)
-      let value = $alpha_now + 0.05
-    else
-      if ($alpha_low = 0) | ($alpha_high = 0) | ($halvings = 4)
+    if $alpha_high = 0
+      if $alpha_now > 2.29
         break
       end
-      let value = ($alpha_low + $alpha_high)/2
-      let halving = $halvings + 1
-      set halvings = "$&halving"
+      let value = $alpha_now + 0.05
+    else
+      if $alpha_low = 0
+        if $alpha_now < 1.71
+          break
+        end
+        let value = $alpha_now - 0.05
+      else
+        if $halvings = 4
+          break
+        end
+        if $halvings = 0
+          set scan_from = $alpha_low
+        end
+        let value = ($alpha_low + $alpha_high)/2
+        let halving = $halvings + 1
+        set halvings = "$&halving"
+      end
     end
     set alpha_now = "$&value"
     let value = $runs + 1
