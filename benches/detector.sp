@@ -64,6 +64,10 @@ foreach scale 1 0.5 2
   let tone = 28e-6/s
   let tpd = tstart + 8*step
   let tend = tpd + 40e-6/s
+  * only the first run measures the power-down after the last window
+  if run > 1
+    let tend = tpd
+  end
   let tmax = 10e-9/s
   tran 2n $&tend 0 $&tmax
   let vhalf = 0.5*v(vdd)[0]
