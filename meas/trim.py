@@ -65,6 +65,8 @@ def code_sources(code):
 
 def grows(time, value, kick_at, early=(3e-6, 8e-6), late=(25e-6, 30e-6)):
     """Whether the ring after a kick is larger late than early, measured about its own mean."""
+    if time[-1] < kick_at + late[1]:
+        raise MeasurementError(f"the record ends at {time[-1] * 1e6:.4g} us, inside the late window")
     spans = []
     for begin, end in (early, late):
         t, v = window(time, value, kick_at + begin, kick_at + end)
@@ -88,7 +90,8 @@ def record(code, environment, folder, name, stimulus, tran):
 
 def trial(code, environment, folder):
     stimulus = "vsig sig 0 {vdd/2}\nvkick kick 0 pwl(0 0 5u 0 5.005u {vdd})\n"
-    time, bp = record(code, environment, folder, f"trial{code}", stimulus, "10n 40u 0 20n")
+    # the late window ends at 35 us, and the run stops just after it
+    time, bp = record(code, environment, folder, f"trial{code}", stimulus, "10n 36u 0 20n")
     return grows(time, bp, 5e-6)
 
 
@@ -147,7 +150,7 @@ def q_against_code(environment, folder, codes=SWEEP):
 
 def measure_thd(code, environment, folder, amplitude=20e-3, frequency=1e6):
     stimulus = f"vsig sig 0 sin({{vdd/2}} {amplitude} {frequency})\nvkick kick 0 0\n"
-    time, bp = record(code, environment, folder, "tone", stimulus, "5n 40u 0 5n")
+    time, bp = record(code, environment, folder, "tone", stimulus, "5n 39u 0 5n")
     return thd(time, bp, frequency, start=18e-6, periods=20)
 
 

@@ -369,6 +369,13 @@ def test_grows_known_both_ways():
     assert not grows(time, 0.6 + decaying, 5e-6)
 
 
+def test_grows_refuses_a_record_short_of_the_late_window():
+    from meas.trim import grows
+    time = uneven_time(34e-6, 20000)
+    with pytest.raises(MeasurementError, match="late window"):
+        grows(time, 0.6 + 0.008 * np.sin(2 * math.pi * 1e6 * time), 5e-6)
+
+
 def test_trim_outside_signoff_fails():
     done = subprocess.run([sys.executable, "-m", "meas.trim", "thd"], cwd=ROOT, capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"})
