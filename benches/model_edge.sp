@@ -40,13 +40,14 @@ xcmp ihr trip pd bias_cmp vdd vss comparator
 .control
 save v(v1) v(v2)
 
-* growth of a kicked ring against alpha, bracketed in steps of 0.05 from 1.80 and halved
-* four times, then interpolated, as sos_ring does at 1x
+* growth of a kicked ring against alpha, bracketed on a grid of 0.05 between 1.80 and 2.40 and
+* halved four times, then interpolated, as sos_ring does at 1x; the scan starts at 2.00 and goes
+* up or down to the lowest grid point that grows, the bracket of a scan from 1.80
 set alpha_low = 0
 set alpha_high = 0
 set growth_low = 0
 set growth_high = 0
-set alpha_now = 1.80
+set alpha_now = 2.00
 set runs = 0
 set halvings = 0
 while $runs < 18
@@ -65,15 +66,25 @@ while $runs < 18
     set alpha_low = $alpha_now
     set growth_low = $growth_now
   end
-  if ($alpha_high = 0) & ($runs < 12)
-    let value = $alpha_now + 0.05
-  else
-    if ($alpha_low = 0) | ($alpha_high = 0) | ($halvings = 4)
+  if $alpha_high = 0
+    if $alpha_now > 2.39
       break
     end
-    let value = ($alpha_low + $alpha_high)/2
-    let halving = $halvings + 1
-    set halvings = "$&halving"
+    let value = $alpha_now + 0.05
+  else
+    if $alpha_low = 0
+      if $alpha_now < 1.81
+        break
+      end
+      let value = $alpha_now - 0.05
+    else
+      if $halvings = 4
+        break
+      end
+      let value = ($alpha_low + $alpha_high)/2
+      let halving = $halvings + 1
+      set halvings = "$&halving"
+    end
   end
   set alpha_now = "$&value"
   let value = $runs + 1
