@@ -124,8 +124,9 @@ Benches
      - dac_settle_us, dac_dnl_min_lsb, bias_wake_us and more
    * - sos_ring
      - deck
-     - sos alone: ring-down at alpha 1.5, and the oscillation edge at 0.5x, 1x and 2x I_T, each
-       bracketed and halved to 0.003
+     - sos alone: ring-down at alpha 1.5, and the oscillation edge at 1x, 0.5x and 2x I_T, each
+       bracketed on a grid of 0.05 and halved to 0.003; the 1x scan starts at 2.00, and the
+       others start from the 1x bracket
      - edge_alpha_half, edge_alpha, edge_alpha_double, edge_spread, q_ring and more
    * - ota
      - deck
@@ -146,6 +147,10 @@ analog blocks through the kit's standard-cell buffers on vddd_sw. The co-simulat
 no current, so the cal bench adds the idle current of the routed netlist (build/flow, in the
 kit's cell transistors) from a short deck of its own at the same corner. The routed netlist
 inside the long decks made them about ten times slower in a trial run, so it stays out of them.
+ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which
+doubles the time steps around every logic edge, so the cal and wake decks set xtrtol to keep
+the default. At ff_hot this made both decks about a fifth faster and left the code, the Q
+figures and the times as they were (Q within 0.05%).
 
 The measurements in meas/ are tested by tests/test_meas.py on signals with known answers (ring
 downs of known Q with a DC offset, envelopes, loop gains with known margins, tones with known
