@@ -31,7 +31,7 @@ vref_meter iref_src iref 0
 
 * input: a 5 mV tone at 1 MHz over the first wake, then a 40 mV step after each later wake
 bsig sig 0 v = vdd/2*min(time/1u, 1) + (time > 295u && time < 340u ? tone*sin(2*pi*1e6*(time - 295u)) : 0)
-+ + (time > 360u && time < 390u ? step : 0) + (time > 405u ? step : 0)
++ + (time > 365u && time < 390u ? step : 0) + (time > 405u ? step : 0)
 rsig sig vin 10k
 
 * logic pins: calibrate from 10 us with pd_req raised in the middle of the search, so the

@@ -364,6 +364,25 @@ Input wells counted by a stand-in
    matched the nodes within 0.75%, and the cal bench at tt then found code 19, Q 1.954, f0 658
    kHz and 9.45 uA (extracted core, ``signoff sim`` at tt). The compact core below replaced it.
 
+False trips from the code step
+   With the wells counted, three of the ten mismatch samples of the cal bench at tt found their
+   edge 5 to 7 codes below the edge that their untrimmed Q put it at, and calibrated to Q 1.59,
+   1.75 and 1.76. In sample 6 bp sat 52 mV from zero (the offset of FI2, with the mirrors'
+   mismatch referred to the input through the 436 mV range), so the feedback cells ran off
+   their centre and the step from the quench's code 0 to the trial code changed their output
+   current by about 0.1 uA. That rang bp by 48 mV (10 mV at the nominal part), and near the edge
+   the ring decayed over 16 us, into the armed window, so trials 41, 42 and 44 tripped. The
+   longer period at the lower f0 stretches that decay. The logic now applies a code 8 below the
+   trial in the cycle before the kick and the trial code with the kick, so most of the step is
+   taken while the section is well damped and the last step is 8 codes. The same ten samples
+   then calibrate to Q 1.873 to 2.213, sample 6 at code 17 (Q 1.876), and the nominal part
+   keeps code 20 and Q 2.050 (cal bench at tt, extracted core). The search keeps its 60 cycles.
+
+Settling after the wake at 0.5x I_T
+   At 0.5x I_T the section now runs near 330 kHz, and bp took more than the 10 us between the
+   wake at 350 us and the step at 360 us to settle within 1 mV, so the wake post failed. The step
+   is now at 365 us and Q is measured to 389 us, before the reference steps to 2x at 390 us.
+
 Time step on a mismatch sample of the extracted core
    The first CI run on the extracted core stopped mismatch sample 1 at tt with a time step too
    small at 90 us, in the search. A node shunt of 1 TOhm (rshunt) let the same deck run to the

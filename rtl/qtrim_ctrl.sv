@@ -21,10 +21,16 @@ module qtrim_ctrl #(
 
   // C_NOM is the reset code of the retained register in aon; the logic never loads it
 
-  // step phases: quench, trial code, then the kick and its window, armed in the last four
+  // step phases: quench, a code STAIR below the trial, then the trial code with the kick and
+  // its window, armed in the last four
   localparam logic [3:0] TRIAL = 4'd1;
   localparam logic [3:0] ARMED = 4'd5;
   localparam logic [3:0] LAST  = 4'd8;
+
+  // a code step kicks the section through the offset of the feedback cell, and near the edge
+  // that ring outlasts the window; most of the step is taken while the section is still well
+  // damped, so the step with the kick is small
+  localparam logic [5:0] STAIR = 6'd8;
 
   // finish phases: quench, final code, store, hold
   localparam logic [3:0] STORE = 4'd2;
@@ -114,7 +120,12 @@ module qtrim_ctrl #(
   assign stepping = running && position < SETTLE;
   assign finished = position == FINISH && phase != 4'd0 && !start;
 
-  assign trial = finished ? result - N_B : stepping && phase != 4'd0 ? result : 6'd0;
+  logic [5:0] stair_code;
+
+  assign stair_code = result > STAIR ? result - STAIR : 6'd0;
+  assign trial = finished ? result - N_B :
+                 stepping && phase == TRIAL ? stair_code :
+                 stepping && phase != 4'd0 ? result : 6'd0;
   assign err   = result == 6'd63 || result < EDGE_LOW || result > EDGE_HIGH;
   assign busy  = running || start;
   assign store = running && position == FINISH && phase == STORE;

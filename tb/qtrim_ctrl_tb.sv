@@ -213,8 +213,8 @@ module qtrim_ctrl_tb;
       check(!pd, "pd low during a search");
     end
 
-  // search schedule, cycle by cycle from the rise of busy; a trip clears the bit under
-  // trial from the second armed cycle on
+  // search schedule, cycle by cycle from the rise of busy: quench, the stair code, then the
+  // trial code with the kick; a trip clears the bit under trial from the second armed cycle on
   int search_cycle = 0;
   int step, phase;
 
@@ -225,8 +225,10 @@ module qtrim_ctrl_tb;
       if (search_cycle < 2 || search_cycle == 56)
         check(code == 0 && !kick, $sformatf("code 0 and no kick in search cycle %0d", search_cycle));
       else if (search_cycle < 56)
-        check(phase == 0 ? code == 0 && !kick : (code[5 - step] || phase > 5) && (code & (1 << 5 - step) - 1) == 0 &&
-              kick == (phase >= 2), $sformatf("trial of bit %0d in phase %0d", 5 - step, phase));
+        check(phase == 0 ? code == 0 && !kick :
+              phase == 1 ? code == (dut.result > dut.STAIR ? dut.result - dut.STAIR : 0) && !kick :
+              (code[5 - step] || phase > 5) && (code & (1 << 5 - step) - 1) == 0 && kick,
+              $sformatf("trial of bit %0d in phase %0d", 5 - step, phase));
       else
         check(!kick && aon.store_isolated == (search_cycle == 58),
               $sformatf("end of search in cycle %0d", search_cycle));
