@@ -132,13 +132,13 @@ cycles of the 250 kHz clock:
      - quench
      - code 0 (alpha 1.00), kick low; any oscillation dies
    * - 1
-     - trial
-     - the trial code (result so far with the step's bit set) reaches the DAC through the code
-       mux, and the DAC gate line settles
+     - stair
+     - a code 8 below the trial (0 if the trial is below 8) reaches the DAC through the code
+       mux, so most of the code step rings out while the section is still well damped
    * - 7
      - window
-     - kick high (an 8 mV ring at v2); trip is sampled in the last 4 cycles, and a trip clears
-       the bit
+     - the trial code (result so far with the step's bit set) and the kick (an 8 mV ring at
+       v2); trip is sampled in the last 4 cycles, and a trip clears the bit
    * - 3 (after the sixth step)
      - finish
      - quench, the final code edge - N_B, then a one-cycle store strobe that writes the
@@ -203,6 +203,9 @@ in qtrim_ctrl is lost when vddd_sw is off and returns through its reset.
    * - N_B
      - 28
      - back-off in codes (alpha 0.56)
+   * - STAIR
+     - 8
+     - the code in the cycle before the kick lies this far below the trial
    * - accepted edges
      - 28 to 58
      - outside, err is set; above 58 the trimmed I_alpha / I_T would pass 1.6, where a

@@ -10,7 +10,10 @@ and on the mismatch set. The other blocks are simulated from their schematic net
 kit's junction areas and estimated wire loads. signoff/sos.toml holds the drawn core alone:
 zero DRC errors in the kit's KLayout deck, an LVS match, the row sos_edge on the sos_ring bench,
 and the layout fault. The extraction gives no junction capacitance for the input wells of the
-drawn core, which signoff/pending lists with the run that stands in for it.
+drawn core, so layout/sos.tcl writes a stand-in, one instance of the kit's well-to-substrate
+junction (ddnwpsub) for each drawn input well, biased by its node, and every deck that holds sos
+includes it beside sos (in the analog top, in the decks that hold sos alone, and in the decks
+that meas/trim.py and meas/nodes.py write). signoff/pending keeps this as a tool item.
 
 The benches active and qcode carry no row, so ``signoff run`` leaves them out. They are run with
 ``signoff sim`` for the datasheet (``make plots``).
@@ -93,6 +96,12 @@ Benches
      - store_wrong_bits, hold_wrong_bits, err_wrong_bits, sleep_wrong_bits, por_wrong_bits,
        store_settle_us, reset_rail_fraction, iso_max_v, pass_fraction, por_pd_v, leak_vdd_na,
        leak_vddd_na
+   * - nodes
+     - command meas.nodes
+     - sos with its wells, its next stage and the hair cell's input, the tails at 1 uA and
+       1.5 uA; vin, v1 and v2 driven together by one AC source at 1 MHz, so no amplifier sees a
+       differential input, and a copy of the cap_cmim units that the netlist puts on each node
+     - c_v1_ff, c_v2_ff, node_mismatch_pct, mim_share_v1, mim_share_v2, mim_share
    * - kick
      - deck
      - sos with its loads at alpha 2.0, a kick on v1
@@ -304,24 +313,25 @@ eight, a slip in the bus range of its instance in xschem/alpha_dac.sch. The dac 
 reads a smallest code step of about -1.0 LSB, and the row dac_monotonic (at least -0.5 LSB)
 fails.
 
-tests/faults/backoff_added.patch adds the back-off to the edge in qtrim_ctrl in place of
-subtracting it. The logic bench around the model then counts 147 failures, and the row
-logic_bench fails.
-
 tests/faults/dac_reference_wide.patch draws the dac reference sink of the bias block 0.5 um
 wide, the width of the reference diode beside it, in place of 0.4 um. The dac then takes
 1.0 uA in place of 0.8 uA, and the model's alpha per code grows by a quarter. The model_alpha
 bench reads an alpha step of 0.0249 at tt (run by hand on a patched copy), and the row
 alpha_lsb (0.019 to 0.021) fails.
 
-tests/faults/kick_cap_wide.patch draws the kick capacitor in spice/sos.spice at 2.23 um square
-in place of 1.23 um. It was caught by kick_ring (23.7 mV at tt) while sos was simulated from
-its schematic. Every bench now simulates sos as extracted from layout/sos.tcl, so the slip no
-longer reaches a simulation, and the fault stands as a listed miss in signoff/pending.
+tests/faults/kick_cap_wide.patch draws the kick capacitor at 1.73 um square in place of
+1.23 um, in spice/sos.spice and layout/sos.tcl together, so LVS of the drawn core still matches
+and the slip reaches the kick bench through the extraction. The kick then rings 13.4 mV at v2
+at tt (``signoff sim`` on a patched copy, extracted core), and the row kick_ring (5 to 12 mV)
+fails. A slip to 2.23 um was tried first and merged the capacitor's metal5 with the bus of the
+capacitor column, so LVS failed and the row read a ring of 0.01 mV.
+
+tests/faults/backoff_added.patch adds the back-off to the edge in qtrim_ctrl in place of
+subtracting it. It is aimed at the logic bench, whose run counts 147 failures with it.
 
 tests/faults/input_wells_touching.patch, in signoff/sos.toml, moves one input well of the
-drawn core by 2 um so that it merges with its neighbour. LVS then finds v1 shorted to v2, and
-the layout fault is caught.
+drawn core by 2 um so that it touches the well of the other input. LVS then finds the inputs
+shorted, and the layout fault is caught.
 
 Run time
 --------
