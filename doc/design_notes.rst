@@ -594,3 +594,13 @@ Node budget at tt
    3, half of v1 needs G of 4.8 uS with 40 fF of wiring (I_T of 0.68 uA, about 12.2 uA for the IP)
    and 5.8 uS with the present wiring (about 14.1 uA). The wlr_ota schematic and the section are
    left as they were.
+
+   The figures above take 87 fF of wells on v1. The stand-in that the layout script now writes
+   gives 149 fF on v1 and 112 fF on v2 (18.6 fF a well at 0.6 V), so every parasitic figure of v1
+   above is about 62 fF higher. The compact core holds 515 fF a node at tt with 2% of v1 in
+   cap_cmim (nodes bench), and the cal bench at tt reads f0 of 733 kHz. f0 alone, without the
+   share of cap_cmim, comes within 1.00 to 1.08 MHz at tt only with the combined cell at K = 3
+   (the node needs 543 fF against about 480 fF of parasitics on v1 with the compact wiring and
+   these wells), which changes I_T to 0.5 uA and with it the bias block, alpha_dac, the edge and
+   the back-off. That redesign is not made here, so f0_tt and sos_mim_share stand in
+   signoff/pending.
