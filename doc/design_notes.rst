@@ -600,7 +600,7 @@ Node budget at tt
    above is about 62 fF higher. The compact core holds 515 fF a node at tt with 2% of v1 in
    cap_cmim (nodes bench), and the cal bench at tt reads f0 of 733 kHz. f0 alone, without the
    share of cap_cmim, comes within 1.00 to 1.08 MHz at tt only with the combined cell at K = 3
-   (the node needs 543 fF against about 480 fF of parasitics on v1 with the compact wiring and
+   (the node needs 543 fF against about 465 fF of parasitics on v1 with the compact wiring and
    these wells), which changes I_T to 0.5 uA and with it the bias block, alpha_dac, the edge and
    the back-off. That redesign is not made here, so f0_tt and sos_mim_share stand in
    signoff/pending.
