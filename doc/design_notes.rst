@@ -148,6 +148,117 @@ Long mirrors in the follower amplifier
    the threshold rose to 40 mV at ff_hot. They were reverted, and power-down turns the output
    mirror off with its own pull-up instead.
 
+Trip chattering at ff_hot with the wells counted
+   With the input wells counted the clipped ring runs at 631 kHz at ff_hot (550 kHz at tt and
+   457 kHz at ss_cold). The hold of 0.3/5 um carried 37% of I_th there, ihr sagged from 1.315 V
+   to 1.015 V between pulses, below the 1.08 V at which trip falls, and all three codes read as
+   quiet (clipped bench). The time for which trip outlasts the gap between pulses is the release
+   in another form, so a larger hold or Cint at every corner would also have taken the release
+   at ss_cold past 3 us. The hold has to grow at ff_hot alone.
+
+   An off pMOS of 6/0.13 um (Mhl, gate on vdd) now feeds th beside Mhs. Its leakage adds 7 nA to
+   the hold at ff_hot, which takes the hold from 37 to 66% of I_th, and less than 0.15 nA at
+   every other corner and at the crossings ss_hot and ff_cold_low. Mhw still gates it, so it
+   acts only while tripped. Mhs and Mcs keep their sizes. The leakage rises steeply with
+   temperature, and at the fast corner the hold reaches 77% of I_th at 95 C and 92% at 105 C, so
+   Mhl must be sized again if the range is taken above 85 C.
+
+   Narrow hold devices were tried first. A pMOS 0.15 um wide moves further with the process than
+   the 1 um wide bias diode, so at the same W/L it gives 13, 24 and 43% of I_th at ss_cold, tt
+   and ff_hot where one 1 um wide gives 30, 29 and 26%. That spread follows the process, not the
+   temperature, and at ff_cold_low the hold reached 91% of I_th, so trip stayed high for 46 us
+   after the ring stopped and det_notrip_mv read 0 mV. A weaker Mcs lowers the point where trip
+   falls, by 15 mV at ss_cold and 25 mV at ff_hot for half the W/L, but the 20 mV ring at tt then
+   tripped late in its 28 us window.
+
+   The attempts are listed below. Hold is given at ss_cold, tt and ff_hot. Spare time is the
+   height of the lowest ihr in the window above the point where trip falls, divided by the slope
+   of the sag, for code 56 at ff_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Hold (% of I_th)
+        - Spare time
+        - Other result
+      * - 0.3/5 um hold as before
+        - 27, 32, 37
+        - -0.22 us
+        - trip falls every cycle
+      * - Hold 0.15/1.8 um
+        - 17, 32, 59
+        - 0.09 us
+        - release 2.32 us at ss_cold
+      * - Hold 0.15/1.5 um
+        - 20, 38, 69
+        - 0.31 us
+        - release 2.37 us at ss_cold
+      * - Hold 0.15/1.8 um, Cint 5.2 um square
+        - 17, 32, 59
+        - 0.16 us
+        - not run further
+      * - Hold 0.15/1.8 um, Mcs 0.5/2 um
+        - 17, 32, 59
+        - 0.31 us
+        - release 2.44 us at ss_cold
+      * - Two holds of 0.15/3.6 um, Mcs 0.5/2 um
+        - 21, 37, 64
+        - 0.46 us
+        - det_notrip_mv 16 mV at tt
+      * - Two holds of 0.15/3.6 um, Mcs 1/2 um
+        - 21, 37, 64
+        - 0.37 us
+        - hold 91% and release 46 us at ff_cold_low
+      * - Leak 4/0.13 um
+        - 27, 32, 57
+        - 0.12 us
+        - release 2.61 us at ss_cold
+      * - Leak 5/0.13 um, Mcs 0.7/1.4 um
+        - 27, 32, 62
+        - 0.35 us
+        - det_notrip_mv 16 mV at tt
+      * - Leak 6/0.13 um
+        - 27, 32, 66
+        - 0.36 us
+        - kept
+
+   With Mhl codes 56, 60 and 63 hold trip high over the whole window at every corner, and trip no
+   longer dips at tt (its lowest level in the window was 0.87 V for code 56). The detector rows
+   before and after the change are given below. The release at ss_cold grows by 0.14 us although
+   Mhl leaks nothing there, because its drain on th adds to the node while Mhw is on. The detector
+   draws 15.6 nA in power-down at ff_hot against 15.4 nA before. At the crossing ff_hot_low no
+   code reads as quiet, and the release is 2.10 us there and 2.29 us at ff_cold_low (2.13 us
+   before).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss_cold
+        - tt
+        - ff_hot
+      * - quiet_codes
+        - 0, now 0
+        - 0, now 0
+        - 3, now 0
+      * - det_release_us
+        - 2.52, now 2.66
+        - 1.87, now 1.97
+        - 1.33, now 2.05
+      * - det_ready_us
+        - 4.10, now 4.11
+        - 2.02, now 2.02
+        - 4.03, now 4.05
+      * - det_notrip_mv
+        - 20, now 20
+        - 20, now 20
+        - 20, now 20
+      * - det_wake_trip_v
+        - 0.15 mV, now 0.15 mV
+        - 0.14 mV, now 0.14 mV
+        - 0.17 mV, now 0.17 mV
+
 alpha_dac and bias
 ------------------
 

@@ -238,8 +238,9 @@ was run on the shortest bench that shows it, and each held, so each has a row he
        comparator could see less average rectified current than its threshold, and codes 48
        to 63 would read as quiet.
      - serious
-     - The comparator holds about a third of I_th into its node while tripped, so the gaps
-       between rectifier pulses of a clipped ring do not drop trip.
+     - The comparator holds about a third of I_th into its node while tripped (two thirds at
+       ff_hot, where an off pMOS adds its leakage), so the gaps between rectifier pulses of a
+       clipped ring do not drop trip.
      - clipped bench (detector_clipped: codes 48, 56 and 63 on the analog top, every corner);
        codes 48 to 63 once outside CI at tt and ss_cold
      - met at every corner and crossing; the clipped ring runs at 624 to 951 kHz, not the

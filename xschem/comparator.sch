@@ -22,6 +22,7 @@ T {clears ihr in power-down, long for 1 nA} 2790 214 0 0 0.2 0.2 {}
 T {hold current while tripped} 3140 -460 0 0 0.4 0.4 {}
 T {about 6 nA, a third of I_th} 3270 -326 0 0 0.2 0.2 {}
 T {small switch, on while tripped} 3270 -126 0 0 0.2 0.2 {}
+T {held off, leaks 7 nA at ff_hot} 3630 -326 0 0 0.2 0.2 {}
 T {level detector and output} 3940 -460 0 0 0.4 0.4 {}
 T {off once ihr is within 0.3 V of vdd} 4070 -126 0 0 0.2 0.2 {}
 T {one unit as load} 4070 214 0 0 0.2 0.2 {}
@@ -147,6 +148,11 @@ C {lab_pin.sym} 3180 -100 0 0 {name=l47 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 3220 -100 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 -70 0 1 {name=l49 sig_type=std_logic lab=ihr}
 C {lab_pin.sym} 3220 -200 0 1 {name=l50 sig_type=std_logic lab=th}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 -300 0 0 {name=Mhl l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3540 -300 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 -330 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 -300 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 -270 0 1 {name=l74 sig_type=std_logic lab=th}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -100 0 0 {name=Mcs l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 -100 0 0 {name=l51 sig_type=std_logic lab=ihr}
 C {lab_pin.sym} 4020 -130 0 1 {name=l52 sig_type=std_logic lab=vdd}
