@@ -137,9 +137,7 @@ xload_err cal_err 0 cparasitic c=20f
 save v(vdd) v(vddd) v(vddd_sw) v(logic_reset_n) v(xdut.reset_hold) v(pd) v(store) v(busy)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(cal_done) v(cal_err) v(cal_busy)
 + v(kick) v(mute) v(xdut.store_iso) v(xdut.sleep_iso) i(vdd) i(vddd)
-* levels hold between the 4 us steps of the pins, so the step limit is 100 ns and the
-* error control alone resolves each edge
-tran 10n 292u 0 100n uic
+tran 10n 292u 0 20n uic
 
 let vh = v(vdd)[length(v(vdd)) - 1]
 let vdh = v(vddd)[length(v(vddd)) - 1]
