@@ -492,7 +492,7 @@ False trips from the code step
 Settling after the wake at 0.5x I_T
    At 0.5x I_T the section now runs near 330 kHz, and bp took more than the 10 us between the
    wake at 350 us and the step at 360 us to settle within 1 mV, so the wake post failed. The step
-   is now at 365 us and Q is measured to 389 us, before the reference steps to 2x at 390 us.
+   is now at 365 us and Q is measured to 384 us as before, where the next sleep begins.
 
 Time step on a mismatch sample of the extracted core
    The first CI run on the extracted core stopped mismatch sample 1 at tt with a time step too
