@@ -59,7 +59,9 @@ xnext bp_p bp_n next_out next_tail 0 next_supply next_supply 0 wlr_ota
 inext next_supply next_tail 1u
 vnext next_out 0 {vdd/2}
 
-.options method=gear reltol=1e-4 maxord=2
+* with the muted input held only by its divider, the well stand-in of fi1's input stopped the
+* time step at ff_hot; 1 TOhm from every node to ground lets it run, as in the cal deck
+.options method=gear reltol=1e-4 maxord=2 rshunt=1e12
 .control
 save v(bp_p) v(bp_n) v(cal_done) v(cal_err) v(xdut.pd) i(vdd) i(vddd)
 * as in the cal bench, ngspice's default trtol is kept beside the XSPICE devices

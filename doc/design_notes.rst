@@ -501,6 +501,14 @@ Time step on a mismatch sample of the extracted core
    1e-16 also ran past the point but several times slower, and a largest step of 10 ns stopped
    at 30 us.
 
+Time step on the wells' stand-in
+   With the stand-in of the input wells in place, the wake deck at ff_hot stopped at 154 us with
+   the time step collapsing in the outer diode of the well junction on vin_m (and the cal deck of
+   one mismatch sample at 204 us, on a well of v1), while the search ran with the input muted and
+   vin_m held only by its divider. The same wake deck ran to the end with the node shunt of
+   1 TOhm that the cal deck already carries, and a gmin of 1e-11 stopped it earlier (130 us). The
+   wake and clipped decks now carry the shunt too.
+
 Planted kick capacitor fault after the layout
    The kick capacitor fault patches spice/sos.spice, which no bench simulates once sos is
    extracted from its layout, so kick_ring stayed met and the fault was missed. It stays as a
