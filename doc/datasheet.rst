@@ -743,22 +743,51 @@ about 3 codes, which makes the top the likely side.
 Drawn core
 ----------
 
-sos is drawn by layout/sos.tcl in Magic from the kit's device generators (``make layout``). The
-input devices of FI1, FI2, FB1 and FB2 are each split over two wells in ABBA order, with dummy
-wells at both ends, the mirrors sit in matched pairs, and C1 and C2 are interleaved cap_cmim
-units of 3.57 um with the kick capacitor beside C1. The core measures 10,410 um2. signoff/sos.toml
-holds it alone with zero DRC errors, an LVS match and the row sos_edge (edge 2.019, 2.028 and
-2.037 at tt, ss_cold and ff_hot).
+sos is drawn by layout/sos.tcl in Magic from the kit's device generators (``make layout``).
+FI1 and FI2 form the lower row and FB1 and FB2 the upper one, flipped so that the input rows
+face each other across one channel, which holds the v1 and v2 trunks and the capacitor column.
+Each input device is split in two, in BAAB order between dummy wells, with the wells of one net
+1 um apart and those of different nets 2 um apart. C1 is one cap_cmim unit of 2.6 um at the
+centre of the column, C2 twelve such units around it, and the 1.23 um kick capacitor sits beside
+C1. The core measures 74 by 100 um. signoff/sos.toml holds it alone with zero DRC errors, an LVS
+match, the row sos_edge and the layout fault.
 
 .. figure:: sos_layout.png
 
    The drawn core, from build/layout/sos.gds (``make doc/sos_layout.png``).
 
-Magic extracts 116 fF of wiring on v1 and 75 fF on v2, so the two nodes are not routed alike;
-C2 was sized in units against the calibration at tt to balance them. The extraction carries no
-junction capacitance for the input wells, about 87 fF on v1 and 65 fF on v2. A calibration at tt
-with those loads added gave Q 1.998 at code 25, so the trim absorbs them, but f0 fell to
-803 kHz. Both stand open in signoff/pending.
+Magic extracts 80 fF of wiring on v1 and 61 fF on v2. The extraction gives no junction
+capacitance for the input wells, so the script writes a stand-in, one instance of the kit's
+well-to-substrate junction for each well, which every bench includes beside sos. The script
+prints the wells of each input net:
+
+.. list-table:: Input wells (layout/sos.tcl)
+   :header-rows: 1
+
+   * - Net
+     - Wells
+     - Area
+     - Perimeter
+     - Capacitance at 0.6 V, tt
+   * - vin_m
+     - 2
+     - 84.7 um2
+     - 62.4 um
+     - 37 fF
+   * - v1
+     - 8
+     - 338.8 um2
+     - 249.6 um
+     - 149 fF
+   * - v2
+     - 6
+     - 254.1 um2
+     - 187.2 um
+     - 112 fF
+
+With the wells counted the nodes bench reads 515.1 fF on v1 and 514.6 fF on v2 at tt (0.09%
+apart), of which cap_cmim is 2.0% and 24.6%. The nodes are matched by the units of C2, since
+v1 carries seven amplifier ports against four on v2.
 
 Plots
 -----
@@ -785,12 +814,18 @@ Limitations
 
 The items below stand in signoff/pending, which CI prints.
 
-- v1 and v2 are not routed alike, so equal node capacitance within 1% is not shown.
-- The extraction gives no junction capacitance for the input wells. With it, f0 at tt falls to
-  about 800 kHz, so the core's wiring and wells must shrink before f0 holds 1 MHz at the
-  current budget.
-- The planted kick capacitor fault patches the schematic of sos, which no bench simulates since
-  the core is drawn, so it is no longer caught.
+- f0 at tt is about 730 kHz with the input wells counted, against the 1.00 to 1.08 MHz of the
+  row f0_tt, so a 1 MHz IF sits on the upper skirt of the section. The well-input cell has a
+  linear range of 436 mV, so at 1 uA a node may hold only 352 fF, while v1 carries about 505 fF
+  of devices, wiring and wells before any cap_cmim. The design notes (Node budget) give the
+  cell that reaches 1 MHz within the supply row, an output mirror gain of 3 at 0.5 uA, which
+  changes every block that takes I_T.
+- cap_cmim is 2.0% of v1 (row sos_mim_share, at least half), for the same reason.
+- The wells are counted by a stand-in built from the kit's isolation-box junction, since the
+  extraction gives none.
+- The noise stretch row is missed (1.4 to 1.9 mV rms against 300 uV).
 
-The noise stretch row is missed. The routed logic's idle current, 94 nA at tt, is mostly its
-clock tree ahead of the clock gate.
+The routed logic's idle current, 94 nA at tt, is mostly its clock tree ahead of the clock gate.
+The comparator's hold current is topped up at the fast corner by the leakage of an off pMOS, which
+grows steeply with temperature. Above about 95 C at the fast corner trip would no longer release
+(design notes), so the device must be re-sized for a wider temperature range.

@@ -304,8 +304,8 @@ measurements beside it gave the findings below.
        wiring.
      - nodes bench (sos_mim_share); cal bench (f0_tt); the cell attempts of the design notes
        (Node budget), ota, sos_ring and loops benches at tt
-     - open: no cell within the 10 uA supply row gives half of v1 in cap_cmim (3.5% now, at
-       most 32% in the attempts); listed in signoff/pending
+     - open: no cell within the 10 uA supply row gives half of v1 in cap_cmim (2.0% on the
+       compact core, at most 32% in the attempts); listed in signoff/pending
    * - D3
      - A stand-in built from well area and perimeter alone leaves out the corner term, about
        4.4 fF a well, so f0 reads about 7.6% high and v1 is 2.2% heavier than v2 while a bench
@@ -315,7 +315,7 @@ measurements beside it gave the findings below.
        model with its corner term, one instance a well, biased by its node.
      - layout/sos.tcl (wells printed, build/layout/sos_wells.spice written); nodes bench
        (sos_node_match); every deck that holds sos
-     - met: 18.6 fF a well at 0.6 V and tt; v1 and v2 within 0.75% at tt
+     - met: 18.6 fF a well at 0.6 V and tt; v1 and v2 at 515 fF within 0.09% at tt
    * - D4
      - An f0 trim placed after an f0 of 0.95 MHz at tt raises every tail by 5.3% and i_active
        to 10.07 uA; the 250 kHz clock aliases a 1 MHz count to DC.
@@ -323,8 +323,8 @@ measurements beside it gave the findings below.
      - f0 at tt is 1.00 to 1.08 MHz before any trim, so a trim only lowers I_T there; the trim
        counts a per-cycle comparator in its own clock domain.
      - cal bench (f0_tt, i_active, cal_time)
-     - open: f0 is 658 kHz at tt with the wells counted, so f0_tt is listed in
-       signoff/pending; the f0 trim is not built
+     - open: f0 is 733 kHz at tt with the wells counted, so f0_tt is listed in
+       signoff/pending, and the f0 trim is not built
    * - D5
      - A circuit fault that patches only the layout script of a drawn block breaks LVS whatever
        its row shows, and a broken common centroid passes DRC and LVS and moves no simulated
@@ -334,4 +334,5 @@ measurements beside it gave the findings below.
        layout fault is one that a check catches.
      - kick_cap_wide (spice/sos.spice and layout/sos.tcl, kick_ring); input_wells_touching
        (LVS)
-     - see the faults in doc/verification.rst
+     - met: kick_cap_wide keeps LVS matched and rings 13.4 mV at tt (kick_ring, 5 to 12 mV);
+       input_wells_touching is caught by LVS
