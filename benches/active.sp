@@ -59,7 +59,9 @@ xnext bp_p bp_n next_out next_tail 0 next_supply next_supply 0 wlr_ota
 inext next_supply next_tail 1u
 vnext next_out 0 {vdd/2}
 
-.options method=gear reltol=1e-4 maxord=2
+* 1 TOhm from every node to ground, since the wells' stand-in can stop the time step on a
+* weakly held node
+.options method=gear reltol=1e-4 maxord=2 rshunt=1e12
 .control
 save i(vdd)
 tran 10n 40u 0 20n uic

@@ -4,7 +4,9 @@ sos kick: ring at v2 in the first microsecond after a kick near the edge of osci
 .include ../build/layout/sos_wells.spice
 
 .param alpha=2.0 itail=1u
-.options method=gear reltol=1e-4
+* 1 TOhm from every node to ground, since the wells' stand-in can stop the time step on a
+* weakly held node
+.options method=gear reltol=1e-4 rshunt=1e12
 
 vdd vdd 0 {vdd}
 vss vss 0 0

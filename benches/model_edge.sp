@@ -7,7 +7,9 @@ sutqtrim edge of oscillation with the detector running on v2, as in a search
 .include ../build/layout/sos_wells.spice
 
 .param alpha=1.9 itail=1u tkick=5u
-.options method=gear reltol=1e-4
+* 1 TOhm from every node to ground, since the wells' stand-in can stop the time step on a
+* weakly held node
+.options method=gear reltol=1e-4 rshunt=1e12
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -4,7 +4,9 @@ sos ring-down after an input step, and the edge of oscillation
 .include ../build/layout/sos_wells.spice
 
 .param alpha=1.5 itail=1u tstep=10u tkick=40u
-.options method=gear reltol=1e-4
+* 1 TOhm from every node to ground, since the wells' stand-in can stop the time step on a
+* weakly held node
+.options method=gear reltol=1e-4 rshunt=1e12
 
 vdd vdd 0 {vdd}
 vss vss 0 0

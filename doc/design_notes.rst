@@ -509,6 +509,13 @@ Time step on the wells' stand-in
    1 TOhm that the cal deck already carries, and a gmin of 1e-11 stopped it earlier (130 us). The
    wake and clipped decks now carry the shunt too.
 
+Time step of the routed logic's idle deck
+   After the stair code was added, the routed netlist of qtrim_ctrl stopped the idle deck of the
+   cal bench at the first clock edge (2.0 us, the internal node of the buffer on mute) with the
+   charge tolerance at 1e-16, which an earlier netlist had needed. gear, a node shunt and a
+   smaller abstol stopped at the same point. A charge tolerance of 1e-15 runs the deck through
+   and gives 95.6 nA at tt against 94.1 nA on the earlier netlist.
+
 Planted kick capacitor fault after the layout
    The kick capacitor fault patches spice/sos.spice, which no bench simulates once sos is
    extracted from its layout, so kick_ring stayed met and the fault was missed. It stays as a

@@ -100,8 +100,9 @@ def deck(header, cdl, vddd, pins):
             lines.append(f"xload_{node(pin)} {node(pin)} 0 cparasitic c={LOAD}")
     lines += [
         "",
-        "* at the default charge tolerance the time step can collapse at a clock edge",
-        ".options chgtol=1e-16",
+        "* at the default charge tolerance the time step can collapse at a clock edge, and at",
+        "* 1e-16 it did so at the first edge on the netlist routed with the stair code",
+        ".options chgtol=1e-15",
         f".tran {EDGE:g} {stop:g}",
         f".meas tran idle_avg avg i(vsupply) from={start:g} to={stop:g}",
         f".meas tran busy_max max v(busy) from={start:g} to={stop:g}",

@@ -94,7 +94,8 @@ def header(corner_header):
 def record(code, environment, folder, name, stimulus, tran):
     """Time and bp of one transient of the trimmed section at a fixed code."""
     body = circuit(environment, code) + stimulus
-    body += f".options method=gear reltol=1e-4\n.control\nsave v(bp_p) v(bp_n)\ntran {tran}\n"
+    # 1 TOhm from every node to ground, as in the benches that hold the wells' stand-in
+    body += f".options method=gear reltol=1e-4 rshunt=1e12\n.control\nsave v(bp_p) v(bp_n)\ntran {tran}\n"
     body += f"let bp = v(bp_p) - v(bp_n)\nset wr_singlescale\nwrdata {name}.txt bp\n.endc\n.end\n"
     run(header(environment["header"]) + body, folder, name)
     return load(folder / f"{name}.txt")
