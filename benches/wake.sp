@@ -64,8 +64,8 @@ vnext next_out 0 {vdd/2}
 .options method=gear reltol=1e-4 maxord=2 rshunt=1e12
 .control
 save v(bp_p) v(bp_n) v(cal_done) v(cal_err) v(xdut.pd) i(vdd) i(vddd)
-* as in the cal bench, ngspice's default trtol is kept beside the XSPICE devices
-set xtrtol=7
+* ngspice lowers trtol to 1 beside the XSPICE devices, and that is kept here: with the cal
+* deck's trtol of 7 the sleep latch set in the search at ff_hot while pd_req held its clear off
 tran 10n 425u 0 20n uic
 
 let bp = v(bp_p) - v(bp_n)

@@ -509,6 +509,15 @@ Time step on the wells' stand-in
    1 TOhm that the cal deck already carries, and a gmin of 1e-11 stopped it earlier (130 us). The
    wake and clipped decks now carry the shunt too.
 
+Sleep latch set in a wake run at ff_hot
+   With the comparator's leakage hold in place, the wake deck at ff_hot set aon's sleep latch at
+   200.5 us, in the middle of the search, as trip rose on a trial. pd_req is high there (the
+   bench raises it in the search), so the latch's clear is off and it holds its state alone. The
+   logic's sleep stayed low throughout. The same deck ran through with ngspice's trtol of 1
+   beside the XSPICE devices, and with half the leakage device, so the set came from the time
+   step, which the trtol of 7 taken over from the cal deck had loosened. The wake deck keeps a
+   trtol of 1. The cal deck keeps 7, since pd_req stays low there and holds the latch clear.
+
 Time step of the routed logic's idle deck
    After the stair code was added, the routed netlist of qtrim_ctrl stopped the idle deck of the
    cal bench at the first clock edge (2.0 us, the internal node of the buffer on mute) with the

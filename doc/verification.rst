@@ -157,9 +157,11 @@ no current, so the cal bench adds the idle current of the routed netlist (build/
 kit's cell transistors) from a short deck of its own at the same corner. The routed netlist
 inside the long decks made them about ten times slower in a trial run, so it stays out of them.
 ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which
-doubles the time steps around every logic edge, so the cal and wake decks set xtrtol to keep
-the default. At ff_hot this made both decks about a fifth faster and left the code, the Q
-figures and the times as they were (Q within 0.05%).
+doubles the time steps around every logic edge, so the cal deck sets xtrtol to keep the
+default. At ff_hot this made the deck about a fifth faster and left the code, the Q figures and
+the times as they were (Q within 0.05%). The wake deck keeps ngspice's trtol of 1, because with
+7 it set aon's sleep latch in the middle of the search at ff_hot, where pd_req is high and the
+latch holds its state alone (a run with trtol 1 on the same netlist calibrated as it should).
 
 The measurements in meas/ are tested by tests/test_meas.py on signals with known answers (ring
 downs of known Q with a DC offset, envelopes, loop gains with known margins, tones with known
