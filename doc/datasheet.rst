@@ -267,17 +267,45 @@ Operating point
    * - linear range V_L of wlr_ota
      - 436 mV at 1 uA (ota bench, schematic)
    * - node capacitance of v1 and v2
-     - about 400 fF each, from the extracted core's f0 and V_L (model bench)
+     - 515 fF each at 1 MHz, input wells counted, of which cap_cmim 10.6 fF on v1 and 127 fF
+       on v2 (nodes bench, extracted core)
    * - f0 after trim
-     - 950 kHz (cal bench, extracted core)
+     - 733 kHz (cal bench, extracted core, wells counted)
    * - edge of oscillation
-     - alpha 2.019 (sos_ring bench, extracted core), code about 50
+     - alpha 1.932 (sos_ring bench, extracted core), code about 48
    * - trimmed code at tt, alpha
-     - 22, alpha 1.44
+     - 20, alpha 1.40
    * - kick
-     - 7.4 mV ring at v2 (kick bench)
+     - 7.7 mV ring at v2 (kick bench)
    * - detector threshold
      - 20 to 25 mV peak at v2 at 1x I_T, scaled with I_T
+
+Centre frequency
+----------------
+
+f0 = I_T / (2 pi C V_L) with C the whole node capacitance, so f0 follows the reference current,
+the linear range of wlr_ota and the node. With the input wells counted the nodes hold 515 fF at
+tt, about 98% of it devices, wiring and wells, and f0 lies well below the 1 MHz IF.
+
+.. list-table:: f0 after trim (cal bench, extracted core, wells counted)
+   :header-rows: 1
+
+   * - Condition
+     - f0
+   * - tt, 1.2 V, 27 C
+     - 733 kHz
+   * - ss_cold, 1.08 V, -20 C
+     - 609 kHz
+   * - ff_hot, 1.32 V, 85 C
+     - 843 kHz
+   * - ten mismatch samples at tt
+     - 687 to 786 kHz
+
+At a fixed process the PTAT reference raises f0 with temperature more than V_L lowers it. The
+retained bench (trim search on sos, bias and alpha_dac, PTAT reference) reads 663 kHz at -20 C
+and 1.08 V and 785 kHz at 85 C and 1.32 V at tt, 597 and 722 kHz at ss, and 730 and 832 kHz at
+ff, about as T^0.5. Against I_T the wake bench reads 390, 733 and 1358 kHz at 0.5x, 1x and 2x at tt,
+close to proportional, since V_L grows only slowly with the tail current.
 
 Supply current
 --------------
@@ -713,7 +741,8 @@ Calibration yield
 come from ten mismatch samples each of the sos_ring, ota, detector and model_alpha benches on the
 extracted core (sigma of the edge 0.060 in alpha, of the linear range between FI1 and FI2 5.9%,
 of the detector threshold 1.5 mV), and the nominal parameters from the model bench at tt. The
-run on commit 4df567c gave:
+run on commit 4df567c, before the input wells were counted, the core was redrawn and the search
+took its stair code, gave the figures below. It has not been run again on this revision.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 sutqtrim is a self-trimming second-order band-pass section for a 1 MHz intermediate frequency, on IHP SG13G2 at 1.2 V. It is meant for the duty-cycled wake-up receiver of a low-power radio. Its Q is calibrated to 2.0 at power-on by the Q-offset correction loop of Sarpeshkar, Lyon and Mead (Nonvolatile Correction of Q-Offsets and Instabilities in Cochlear Filters, sections 2 and 3): a binary search raises the positive feedback alpha until the section oscillates, then backs off a fixed number of codes. The code is held through power-down in an always-on register and reused at every wake-up.
 
-Every analog block runs on sg13_lv MOS in subthreshold with cap_cmim capacitors. The search logic is synthesisable SystemVerilog on a switched rail that the always-on cell aon turns off in power-down; it runs inside the transistor simulation through ngspice's d_cosim and Verilator, and goes through the kit's stock OpenROAD flow. The filter core sos is drawn in Magic, and every bench that holds it simulates its extraction.
+Every analog block runs on sg13_lv MOS in subthreshold with cap_cmim capacitors. The search logic is synthesisable SystemVerilog on a switched rail that the always-on cell aon turns off in power-down. It runs inside the transistor simulation through ngspice's d_cosim and Verilator, and goes through the kit's stock OpenROAD flow. The filter core sos is drawn in Magic, and every bench that holds it simulates its extraction together with a stand-in for the junctions of its input wells, which the extraction leaves out.
 
 ```
  source --10k-- vin --mute--> FI1 --v1--> FI2 --v2          bp = v1 - v2 (bp_p = v1, bp_n = v2)
@@ -42,7 +42,7 @@ Figures come from the signoff run of .ci/run on a clean clone of commit d214002 
 | thd, 20 mV peak at 1 MHz (stretch) | 2% | 0.15% | tt | 0.11 to 0.15% | extracted core |
 | noise, 0.2 to 5 MHz, estimated from .noise (stretch) | 300 uV rms | 2174 uV rms | ff_hot | 1582 to 2174 uV rms | extracted core, missed |
 
-The project's own rows (block benches, aon, the retained code across temperature, the detector) all pass; doc/datasheet.rst lists every row with its worst figure, corner and margin. signoff/sos.toml, the drawn core alone, ends SIGNOFF PASS with zero DRC errors, an LVS match and its layout fault caught. Over 1000 fixed-seed mismatch draws at tt the real-number model calibrates 94.5% of parts within every Q row (`make yield`, run on commit 4df567c); 5.3% end the search with cal_err.
+The project's own rows (block benches, aon, the retained code across temperature, the detector) all pass; doc/datasheet.rst lists every row with its worst figure, corner and margin. signoff/sos.toml, the drawn core alone, ends SIGNOFF PASS with zero DRC errors, an LVS match and its layout fault caught. Over 1000 fixed-seed mismatch draws at tt the real-number model calibrated 94.5% of parts within every Q row (`make yield`, run on commit 4df567c, before the input wells were counted and the core was redrawn; not run again since), and 5.3% ended the search with cal_err.
 
 Open items in signoff/pending: v1 and v2 are not routed alike (116 and 75 fF of extracted wiring); the extraction gives no junction capacitance for the input wells, with which f0 at tt falls from 950 to about 800 kHz although Q still calibrates to 2.0; and the kick capacitor fault, which patches the schematic of sos that no bench simulates since the core is drawn. CI takes 35 minutes on 8 cores, over the 30 aimed at.
 
@@ -51,7 +51,7 @@ Open items in signoff/pending: v1 and v2 are not routed alike (116 and 75 fF of 
 | block | file | content |
 |---|---|---|
 | wlr_ota | xschem/wlr_ota.sch | well-input wide-linear-range OTA, tail sourced into `tail` |
-| sos | spice/sos.spice, layout/sos.tcl | FI1, FI2, FB, C1, C2, kick capacitor, input mute; drawn in Magic, input pairs in common centroid (ABBA over two wells, dummy wells at both ends) |
+| sos | spice/sos.spice, layout/sos.tcl | FI1, FI2, FB, C1, C2, kick capacitor, input mute; drawn in Magic, input pairs in common centroid (BAAB over separate wells, dummy wells at both ends), C1 and C2 in one column of 2.6 um units; the script also writes the stand-in for the input wells |
 | hair_cell | xschem/hair_cell.sch | gain stage, follower with rectifiers, mirrored rectifier current |
 | comparator | xschem/comparator.sch | I_hr against I_th on an integrating node, level output `trip` |
 | alpha_dac | xschem/alpha_dac.sch | I_alpha = I_T (1.00 + 0.02 code), gate-switched units |
