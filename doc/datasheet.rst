@@ -363,7 +363,7 @@ the wake bench, about bp's settled mean.
 Results
 -------
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit d214002
+The figures below come from the signoff run of .ci/run on a clean clone of commit b34682c
 (``signoff run signoff/sutqtrim.toml``), at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and
 ff_hot (1.32 V, 85 C), and over ten fixed-seed mismatch samples at tt where a row asks for it.
 Every bench that holds sos simulates its extraction (extracted core); the other blocks are
@@ -381,33 +381,33 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - Bench
    * - q_cal_tt
      - 1.7 to 2.3
-     - 1.997
+     - 2.05
      - tt
-     - 0.297
+     - 0.249
      - cal
    * - q_cal
      - 1.7 to 2.3
-     - 1.932
-     - ss_cold
-     - 0.232
+     - 2.123
+     - ff_hot
+     - 0.177
      - cal
    * - q_cal_mismatch
      - 1.7 to 2.3
-     - 1.767
-     - tt sample 3
-     - 0.0674
+     - 2.215
+     - tt sample 2
+     - 0.0854
      - cal
    * - q_half_it
      - 1.65 to 2.35
-     - 1.809
-     - ff_hot
-     - 0.159
+     - 2.04
+     - tt
+     - 0.31
      - wake
    * - q_double_it
      - 1.65 to 2.35
-     - 2.146
+     - 2.239
      - ff_hot
-     - 0.204
+     - 0.111
      - wake
    * - cal_time
      - at most 300 us
@@ -417,27 +417,27 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - cal
    * - wake_settle
      - at most 10 us
-     - 4
-     - tt
      - 6
+     - tt
+     - 4
      - wake
    * - quiet_after_search
      - at most 50 us
-     - 10.56
+     - 11.92
      - ss_cold
-     - 39.4
+     - 38.1
      - cal
    * - i_active
      - at most 10 uA
-     - 9.57
+     - 9.491
      - tt
-     - 0.43
+     - 0.509
      - cal
    * - i_powerdown
      - at most 300 nA
-     - 160.8
+     - 165.5
      - ff_hot
-     - 139
+     - 134
      - wake
    * - fi_stability
      - at least 60 deg
@@ -453,21 +453,21 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - loops
    * - thd (stretch)
      - at most 2 %
-     - 0.1494
-     - tt
-     - 1.85
+     - 0.1624
+     - ff_hot
+     - 1.84
      - thd
    * - noise (stretch)
      - at most 300 uV rms
-     - 2174
+     - 1898
      - ff_hot
-     - -1.87e+03
+     - -1.6e+03
      - noise
    * - model_agreement
      - at most 10 %
-     - 9.359
+     - 4.282
      - ff_hot
-     - 0.641
+     - 5.72
      - model
    * - logic_bench
      - at most 0
@@ -495,9 +495,9 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - flow
    * - flow_hold_slack
      - at least 0 ns
-     - 0.14
+     - 0.15
      - tt
-     - 0.14
+     - 0.15
      - flow
    * - dac_settle
      - at most 2 us
@@ -519,9 +519,9 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - biasing
    * - edge_over_it
      - at most 0.03
-     - 0.0227
-     - ff_hot
-     - 0.0073
+     - 0.02256
+     - ss_cold
+     - 0.00744
      - sos_ring
    * - detector_quiet
      - at least 12 mV
@@ -531,13 +531,13 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - detector
    * - detector_ready
      - at most 16 us
-     - 4.098
+     - 4.112
      - ss_cold
      - 11.9
      - detector
    * - detector_wake_quiet
      - at most 0.3 V
-     - 0.0001687
+     - 0.0001683
      - ff_hot
      - 0.3
      - detector
@@ -549,9 +549,9 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - clipped
    * - detector_release
      - at most 3 us
-     - 2.521
+     - 2.66
      - ss_cold
-     - 0.479
+     - 0.34
      - detector
    * - alpha_lsb
      - 0.019 to 0.021
@@ -561,27 +561,45 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - model_alpha
    * - kick_ring
      - 5 to 12 mV
-     - 6.894
+     - 7.322
      - ss_cold
-     - 1.89
+     - 2.32
      - kick
+   * - f0_tt
+     - 1000 to 1080 kHz
+     - 732.9
+     - tt
+     - -267
+     - cal
+   * - sos_node_match
+     - at most 1 %
+     - 0.09357
+     - tt
+     - 0.906
+     - nodes
+   * - sos_mim_share
+     - at least 0.5
+     - 0.02049
+     - tt
+     - -0.48
+     - nodes
    * - pd_held_in_search
      - at most 0.1 V
-     - 0.01637
+     - 0.02258
      - ff_hot
-     - 0.0836
+     - 0.0774
      - wake
    * - q_retained_warming
      - 1.7 to 2.3
-     - 2.251
+     - 2.052
      - ss_cold
-     - 0.0492
+     - 0.248
      - retained
    * - q_retained_cooling
      - 1.7 to 2.3
-     - 2.178
-     - ff_hot
-     - 0.122
+     - 1.897
+     - ss_cold
+     - 0.197
      - retained
    * - aon_store
      - at most 0
@@ -656,12 +674,11 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - 4.31
      - aon
 
-Every row is met. The thinnest margins are model_agreement at ff_hot (9.36% against 10%),
-q_retained_warming at ss_cold (2.25 against 2.3) and q_half_it at ff_hot (1.81). The noise stretch row is missed by a factor of five to seven,
-because the well-input cells have a linear range near 430 mV and the nodes hold about 400 fF.
-Over the ten mismatch samples at tt the trimmed Q lies between 1.77 and 2.10. The trimmed code
-is 22 at tt and ss_cold and 23 at ff_hot, and calibration takes 60 clock cycles at every
-corner.
+Every row once met is met. f0_tt (733 kHz at tt) and sos_mim_share (0.020) are missed and
+stand in signoff/pending, and the noise stretch row is missed. Over the ten mismatch samples at
+tt the trimmed Q lies between 1.87 and 2.21. The trimmed code is 20 at tt and ss_cold and 22 at
+ff_hot, and calibration takes 60 clock cycles at every corner. The table below comes from the
+earlier run of commit d214002, before the input wells were counted, and has not been refreshed.
 
 .. list-table:: Whole circuit, extracted core
    :header-rows: 1

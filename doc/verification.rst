@@ -338,59 +338,10 @@ shorted, and the layout fault is caught.
 Run time
 --------
 
-The whole of CI (.ci/run on a clean clone of commit d214002, 8 cores, empty HOME) took 2083 s
-of wall time and 234 minutes of CPU time (the shell's ``times`` at the end of .ci/run). The
-signoff run of signoff/sos.toml took about 200 s, and that of signoff/sutqtrim.toml 1751 s for
-its rows and 30 s for its faults. CI is over the 30 minutes aimed at. The extracted core made
-every whole-circuit deck about 1.7 times slower than the schematic did (the cal deck at tt took
-665 s against about 290 s), and the model bench repeats a calibration on transistors at each
-corner. Every simulation runs on one thread, so the time from a run's deck to its last file,
-taken from the files' times in build/signoff/sutqtrim/spec, is close to its CPU time, except for
-cal at tt and model, which run two ngspice processes side by side:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Sum of the runs (s)
-     - Longest run (s)
-   * - cal
-     - 13
-     - 6556
-     - 573
-   * - wake
-     - 3
-     - 1958
-     - 656
-   * - model
-     - 3
-     - 1735
-     - 588
-   * - sos_ring
-     - 3
-     - 775
-     - 264
-   * - retained
-     - 3
-     - 476
-     - 169
-   * - aon
-     - 3
-     - 454
-     - 169
-   * - detector
-     - 3
-     - 437
-     - 152
-   * - thd, clipped, noise
-     - 9
-     - 814
-     - 120
-   * - dac, logic, model_alpha, kick, loops, biasing
-     - 16
-     - 121
-     - 31
-
-The runs overlapped on eight cores with a load near eleven, so each took longer than it would
-alone.
+The whole of CI (.ci/run on a clean clone of commit b34682c, 8 cores, empty HOME) took 2087 s
+of wall time and 244 minutes of CPU time (the shell's ``times`` at the end of .ci/run), with the
+drawn core's configuration run beside the IP's. An earlier clean-clone run of this revision's
+benches, with the wake deck at the cal deck's trtol of 7, took 1653 s. The wake deck now keeps
+a trtol of 1 (design notes), which lengthens its longest run, and three qcode runs for the
+datasheet's plots shared the machine during the last minutes of the b34682c run. CI is over the
+30 minutes aimed at. The earlier run on commit d214002 took 2083 s.

@@ -19,32 +19,28 @@ The transfer function is bp/vin = tau s / (tau^2 s^2 + (2 - alpha) tau s + 1) wi
 
 ## Results
 
-Figures come from the signoff run of .ci/run on a clean clone of commit d214002 (`signoff run signoff/sutqtrim.toml`), at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). Every bench that holds sos simulates its extraction (extracted core); the other blocks are simulated from their schematics. Worst is the value nearest its limit. Every row passes, and CI ends SIGNOFF OPEN because of the items in signoff/pending (below).
+Figures come from the signoff run of .ci/run on a clean clone of commit b34682c, at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C), and over ten fixed-seed mismatch samples at tt. Every bench that holds sos simulates its extraction with the stand-in of its input wells (extracted core); the other blocks are simulated from their schematics. CI ended SIGNOFF OPEN: every row once met passes, and the open items below are listed in signoff/pending. signoff/sos.toml ends SIGNOFF PASS.
 
-| Row | Limit | Worst | At | Range over the runs | Netlist |
-|---|---|---|---|---|---|
-| q_cal_tt, calibrated Q | 1.7 to 2.3 | 1.997 | tt | | extracted core |
-| q_cal, calibrated Q at every corner | 1.7 to 2.3 | 1.932 | ss_cold | 1.932 to 2.021 | extracted core |
-| q_cal_mismatch, ten fixed-seed samples | 1.7 to 2.3 | 1.767 | tt, sample 3 | 1.767 to 2.105 | extracted core |
-| q_half_it, Q at 0.5x I_T from the retained code | 1.65 to 2.35 | 1.809 | ff_hot | 1.809 to 1.966 | extracted core |
-| q_double_it, Q at 2x I_T from the retained code | 1.65 to 2.35 | 2.146 | ff_hot | 1.965 to 2.146 | extracted core |
-| cal_time, reset release to cal_done | 300 us | 240 us | every corner | | extracted core |
-| wake_settle, gain within 1 dB after pd_req falls | 10 us | 4 us | every corner | | extracted core |
-| quiet_after_search, bp within 1 mV of its mean | 50 us | 10.6 us | ss_cold | 10.1 to 10.6 us | extracted core |
-| i_active, vdd and vddd after calibration, routed logic counted | 10 uA | 9.570 uA | tt | | extracted core, routed logic in kit cells |
-| i_powerdown, vdd and vddd asleep, clock running | 300 nA | 160.8 nA | ff_hot | | extracted core |
-| fi_stability, follower-integrator phase margin | 60 deg | 86.9 deg | ff_hot | 86.9 to 87.5 deg | schematic |
-| detector_stability, hair-cell loop phase margin | 45 deg | 61.2 deg | tt | 61.2 to 62.8 deg | schematic |
-| model_agreement, model against transistors on calibrated Q | 10% | 9.36% | ff_hot | 0.07 to 9.36% | model, extracted core |
-| logic_bench, failures around the model | 0 | 0 | | | RTL and model |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 1997.77 ns, 0.14 ns | slow and fast Liberty | | routed logic |
-| thd, 20 mV peak at 1 MHz (stretch) | 2% | 0.15% | tt | 0.11 to 0.15% | extracted core |
-| noise, 0.2 to 5 MHz, estimated from .noise (stretch) | 300 uV rms | 2174 uV rms | ff_hot | 1582 to 2174 uV rms | extracted core, missed |
+| Row | Limit | Worst | At | Range over the runs |
+|---|---|---|---|---|
+| q_cal_tt | 1.7 to 2.3 | 2.051 | tt | |
+| q_cal | 1.7 to 2.3 | 2.123 | ff_hot | 2.026 to 2.123 |
+| q_cal_mismatch | 1.7 to 2.3 | 2.215 | tt, sample 2 | 1.874 to 2.215 |
+| q_half_it | 1.65 to 2.35 | 2.040 | tt | 2.015 to 2.040 |
+| q_double_it | 1.65 to 2.35 | 2.240 | ff_hot | 2.050 to 2.240 |
+| cal_time | 300 us | 240 us | every corner | |
+| i_active | 10 uA | 9.491 uA | tt | |
+| i_powerdown | 300 nA | 165.5 nA | ff_hot | |
+| model_agreement | 10% | 4.28% | ff_hot | 2.22 to 4.28% |
+| sos_node_match (project) | 1% | 0.09% | tt | |
+| f0_tt (project, open) | 1000 to 1080 kHz | 733 kHz | tt | |
+| sos_mim_share (project, open) | at least 0.5 | 0.020 | tt | |
+| thd (stretch) | 2% | 0.16% | ff_hot | |
+| noise (stretch, missed) | 300 uV rms | 1898 uV rms | ff_hot | 1382 to 1898 |
 
-The project's own rows (block benches, aon, the retained code across temperature, the detector) all pass; doc/datasheet.rst lists every row with its worst figure, corner and margin. signoff/sos.toml, the drawn core alone, ends SIGNOFF PASS with zero DRC errors, an LVS match and its layout fault caught. Over 1000 fixed-seed mismatch draws at tt the real-number model calibrated 94.5% of parts within every Q row (`make yield`, run on commit 4df567c, before the input wells were counted and the core was redrawn; not run again since), and 5.3% ended the search with cal_err.
+doc/datasheet.rst lists the operating point, the centre frequency over the corners and the law of f0 against I_T and temperature. With the input wells counted the section's f0 is 733 kHz at tt (609 kHz at ss_cold, 843 kHz at ff_hot), so a 1 MHz IF sits on its upper skirt. The well-input cell's 436 mV linear range lets a node hold only 352 fF at 1 uA, and v1 carries about 505 fF of devices, wiring and wells. The design notes (Node budget) record the attempts on the cell and the one that reaches 1 MHz within the supply row (an output mirror gain of 3 at 0.5 uA), which is not built. Over 1000 fixed-seed mismatch draws at tt the real-number model calibrated 94.5% of parts within every Q row (`make yield`, run on commit 4df567c, before the input wells were counted and the core was redrawn; not run again since), and 5.3% ended the search with cal_err.
 
-Open items in signoff/pending: v1 and v2 are not routed alike (116 and 75 fF of extracted wiring); the extraction gives no junction capacitance for the input wells, with which f0 at tt falls from 950 to about 800 kHz although Q still calibrates to 2.0; and the kick capacitor fault, which patches the schematic of sos that no bench simulates since the core is drawn. CI takes 35 minutes on 8 cores, over the 30 aimed at.
+Open items in signoff/pending: f0_tt and sos_mim_share (above), the wells counted by a stand-in because the extraction gives none (tool), and the noise stretch row. CI took 2087 s on 8 cores in that run, over the 30 minutes aimed at.
 
 ## Blocks
 
