@@ -748,7 +748,7 @@ gave it, and calibrates the whole circuit on transistors at the same corner.
      - 2.021
      - 9.36%
 
-The model's Q at the same code falls short of the transistors' at ff_hot, where the mirror lag
+The table above is from the run of commit d214002. In the run of b34682c, with the wells counted, the model and the transistors differ by 3.07% at tt, 2.22% at ss_cold and 4.28% at ff_hot on calibrated Q. The model's Q at the same code falls short of the transistors' at ff_hot, where the mirror lag
 of wlr_ota, which the model folds into one edge figure, grows with the faster corner.
 
 Calibration yield
