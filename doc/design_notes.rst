@@ -518,6 +518,12 @@ Sleep latch set in a wake run at ff_hot
    step, which the trtol of 7 taken over from the cal deck had loosened. The wake deck keeps a
    trtol of 1. The cal deck keeps 7, since pd_req stays low there and holds the latch clear.
 
+Kick capacitor fault through the layout
+   The kick capacitor fault was first drawn at 2.23 um in both spice/sos.spice and the layout
+   script. On the compact core its larger metal5 plate touched the bus of the capacitor column,
+   so LVS found kick_b on vss and the kick bench read a ring of 0.01 mV. The slip is now to
+   1.73 um, which keeps LVS matched and rings 13.4 mV at tt against the 12 mV limit.
+
 Time step of the routed logic's idle deck
    After the stair code was added, the routed netlist of qtrim_ctrl stopped the idle deck of the
    cal bench at the first clock edge (2.0 us, the internal node of the buffer on mute) with the

@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from .trim import WELLS, section
+from .trim import section, wells
 from .whole import printed, run
 from .waveform import MeasurementError, report
 
@@ -124,11 +124,9 @@ def measure():
         header, netlist, folder = (Path(os.environ[f"SIGNOFF_{name}"]) for name in ("HEADER", "NETLIST", "DIR"))
     except KeyError as missing:
         raise MeasurementError(f"{missing} is not set; this runs as a signoff command bench") from None
-    if not WELLS.is_file():
-        raise MeasurementError(f"{WELLS}: no such file; make layout writes it")
     text = netlist.read_text() if netlist.is_file() else ""
     source = text if re.search(r"(?im)^\s*\.subckt\s+sos\s", text) else (ROOT / "spice" / "sos.spice").read_text()
-    deck = CIRCUIT.format(header=header, netlist=netlist, section=section(netlist), wells=WELLS,
+    deck = CIRCUIT.format(header=header, netlist=netlist, section=section(netlist), wells=wells(),
                           copies=copies(units(source)), frequency=f"{FREQUENCY:g}")
     return figures(printed(run(deck, folder, "nodes")))
 

@@ -64,12 +64,17 @@ def section(netlist):
 WELLS = ROOT / "build" / "layout" / "sos_wells.spice"
 
 
-def circuit(environment, code):
-    """The section, bias and DAC at a fixed code, with the stand-in of the input wells that layout/sos.tcl writes."""
+def wells():
+    """The stand-in of the input wells that layout/sos.tcl writes."""
     if not WELLS.is_file():
         raise MeasurementError(f"{WELLS}: no such file; make layout writes it")
+    return WELLS
+
+
+def circuit(environment, code):
+    """The section, bias and DAC at a fixed code, with the stand-in of the input wells."""
     return CIRCUIT.format(netlist=environment["netlist"], section=section(environment["netlist"]),
-                          code_sources=code_sources(code), wells=WELLS)
+                          code_sources=code_sources(code), wells=wells())
 
 
 def code_sources(code):
