@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CELLS := wlr_ota hair_cell comparator alpha_dac bias aon
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim flow layout plots setup cal test signoff crossings logic-bench yield clean
+.PHONY: all netlists cosim flow layout plots setup cal test signoff crossings mismatch logic-bench yield clean
 all: netlists cosim flow layout
 
 # tools the project needs beside the machine's EDA set (signoff, ngspice, xschem, verilator)
@@ -31,6 +31,13 @@ netlists: $(NETLISTS)
 crossings: setup all
 	signoff run crossings/sutqtrim_crossings.toml -j 2 --out build/crossings; status=$$?; \
 		cat build/crossings/spec/table.md && exit $$status
+
+# calibration over 40 mismatch samples at tt, a draw other than CI's, outside CI; about
+# 50 minutes on 8 cores, the table is left in build/mismatch/spec
+MISMATCH_SEED ?= 2
+mismatch: setup all
+	signoff run mismatch/sutqtrim_mismatch.toml --seed $(MISMATCH_SEED) -j $$(nproc) --out build/mismatch; status=$$?; \
+		cat build/mismatch/spec/table.md && exit $$status
 
 # xschem exits 1 with no netlist when $HOME has no .xschem, and drops runs
 # that share its undo files, so both are set for every call.
