@@ -62,9 +62,8 @@ vnext next_out 0 {vdd/2}
 .options method=gear reltol=1e-4 maxord=2 rshunt=1e12
 .control
 save v(bp_p) v(bp_n) v(cal_done) v(cal_err) v(xdut.pd) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vdd) i(vddd) i(vnext)
-* XSPICE devices make ngspice lower trtol to 1 for the whole circuit, which doubles the steps
-* around every logic edge; its default of 7 is kept, and the 20 ns step limit holds the ring
-set xtrtol=7
+* trtol stays at the 1 that ngspice sets beside XSPICE devices: at 7 the time step collapsed
+* in the wells' stand-in on one mismatch sample
 tran 10n 345u 0 20n uic
 
 let bp = v(bp_p) - v(bp_n)

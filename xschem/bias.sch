@@ -19,12 +19,14 @@ T {strong inversion near 0.63 v
 for low dibl in the mirror} 60 400 0 0 0.2 0.2 {}
 T {nmos sinks} 260 -180 0 0 0.4 0.4 {layer=4}
 T {0.8x by width, dac reference
-of 40 units} 300 400 0 0 0.2 0.2 {}
+of 40 units; two in series
+with mndacl, four times the
+area for 1% on alpha's lsb} 300 400 0 0 0.2 0.2 {}
 T {0.25x by length, within
 10% over corners} 500 400 0 0 0.2 0.2 {}
 T {0.1x by length} 700 400 0 0 0.2 0.2 {}
 T {0.8x into the tail diode,
-the same device as the dac
+the same devices as the dac
 reference, so alpha keeps
 no ratio of unlike devices} 900 400 0 0 0.2 0.2 {}
 T {tail diode and pmos tails} 1100 -180 0 0 0.4 0.4 {layer=4}
@@ -80,7 +82,6 @@ N 160 300 160 380 {lab=vss}
 N 120 210 120 270 {lab=iref}
 N 80 210 80 300 {lab=iref}
 N 120 210 320 210 {lab=iref}
-N 360 330 360 380 {lab=vss}
 N 360 300 400 300 {lab=vss}
 N 400 300 400 380 {lab=vss}
 N 320 210 320 300 {lab=iref}
@@ -98,7 +99,6 @@ N 800 300 800 380 {lab=vss}
 N 720 210 720 300 {lab=iref}
 N 760 250 760 270 {lab=cmp_sink}
 N 720 210 920 210 {lab=iref}
-N 960 330 960 380 {lab=vss}
 N 960 300 1000 300 {lab=vss}
 N 1000 300 1000 380 {lab=vss}
 N 920 210 920 300 {lab=iref}
@@ -197,13 +197,13 @@ C {lab_pin.sym} -40 380 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} -40 210 0 0 {name=l10 lab=iref}
 C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CIREF model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MNREF l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MNDAC l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MNDAC[1:0] l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 250 0 1 {name=l11 lab=bias_dac}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 300 0 0 {name=MNHC l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 250 0 1 {name=l12 lab=bias_hc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 300 0 0 {name=MNCMP l=110u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 250 0 1 {name=l13 lab=cmp_sink}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 300 0 0 {name=MNTAIL l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 300 0 0 {name=MNTAIL[1:0] l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 250 0 1 {name=l14 lab=tail_gate}
 C {lab_pin.sym} 1100 -80 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1100 90 0 0 {name=l16 lab=tail_gate}
@@ -227,3 +227,15 @@ C {lab_pin.sym} 800 740 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 820 680 0 1 {name=l31 lab=bias_cmp}
 C {lab_pin.sym} 700 680 0 0 {name=l32 lab=det_on}
 C {lab_pin.sym} 760 800 0 1 {name=l33 lab=cmp_sink}
+C {lab_pin.sym} 360 330 0 1 {name=l34 lab=dac_mid[1:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 0 {name=MNDACL[1:0] l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 300 0 0 {name=l35 lab=iref}
+C {lab_pin.sym} 480 270 0 1 {name=l36 lab=dac_mid[1:0]}
+C {lab_pin.sym} 480 300 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 480 330 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 960 330 0 1 {name=l39 lab=tail_mid[1:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 300 0 0 {name=MNTAILL[1:0] l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 300 0 0 {name=l40 lab=iref}
+C {lab_pin.sym} 1080 270 0 1 {name=l41 lab=tail_mid[1:0]}
+C {lab_pin.sym} 1080 300 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 1080 330 0 1 {name=l43 lab=vss}
