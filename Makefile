@@ -33,7 +33,7 @@ crossings: setup all
 		cat build/crossings/spec/table.md && exit $$status
 
 # calibration over 40 mismatch samples at tt, a draw other than CI's, outside CI; about
-# 50 minutes on 8 cores, the table is left in build/mismatch/spec
+# 40 minutes on 8 cores, the table is left in build/mismatch/spec
 MISMATCH_SEED ?= 2
 mismatch: setup all
 	signoff run mismatch/sutqtrim_mismatch.toml --seed $(MISMATCH_SEED) -j $$(nproc) --out build/mismatch; status=$$?; \

@@ -240,8 +240,8 @@ are the worst over the corners in the run named under Results.
      - no clock edge (aon)
      - gates only
    * - pd_req falling to the gain at 1 MHz within 1 dB of its final value
-     - bias restart about 1 us, filter settling
-     - 4 us at every corner (wake bench)
+     - bias restart about 1.5 us, filter settling
+     - 5 to 7 us over the corners (wake bench, CI run of 06bf1e4)
    * - pd_req falling to the logic's reset released
      - aon holds the reset until vddd_sw is good, then the logic's two-flop synchroniser
      - 21 to 27 ns, with vddd_sw at 95% of vddd or more (aon bench), then 2 cycles
@@ -272,9 +272,9 @@ Operating point
    * - f0 after trim
      - 733 kHz (cal bench, extracted core, wells counted)
    * - edge of oscillation
-     - alpha 1.932 (sos_ring bench, extracted core), code about 48
+     - alpha 1.932 (sos_ring bench, extracted core), code 49 in the cal bench
    * - trimmed code at tt, alpha
-     - 20, alpha 1.40
+     - 21, alpha 1.42 (cal bench, CI run of 06bf1e4)
    * - kick
      - 7.7 mV ring at v2 (kick bench)
    * - detector threshold
@@ -287,7 +287,7 @@ f0 = I_T / (2 pi C V_L) with C the whole node capacitance, so f0 follows the ref
 the linear range of wlr_ota and the node. With the input wells counted the nodes hold 515 fF at
 tt, about 98% of it devices, wiring and wells, and f0 lies well below the 1 MHz IF.
 
-.. list-table:: f0 after trim (cal bench, extracted core, wells counted)
+.. list-table:: f0 after trim (cal bench, extracted core, wells counted, CI run of 06bf1e4)
    :header-rows: 1
 
    * - Condition
@@ -295,11 +295,11 @@ tt, about 98% of it devices, wiring and wells, and f0 lies well below the 1 MHz 
    * - tt, 1.2 V, 27 C
      - 733 kHz
    * - ss_cold, 1.08 V, -20 C
-     - 609 kHz
+     - 612 kHz
    * - ff_hot, 1.32 V, 85 C
-     - 843 kHz
+     - 840 kHz
    * - ten mismatch samples at tt
-     - 687 to 786 kHz
+     - 697 to 761 kHz
 
 At a fixed process the PTAT reference raises f0 with temperature more than V_L lowers it. The
 retained bench (trim search on sos, bias and alpha_dac, PTAT reference) reads 663 kHz at -20 C
@@ -321,14 +321,14 @@ which the whole-circuit decks leave out because the logic runs in Verilator ther
    * - Condition
      - Value
      - Source
-   * - awake and idle after calibration, tt, code 22
-     - 9.570 uA (vdd 9.463 uA, pin cells 0.013 uA, routed logic 0.094 uA)
+   * - awake and idle after calibration, tt, code 21
+     - 9.530 uA (vdd 9.421 uA, pin cells 0.013 uA, routed logic 0.096 uA)
      - cal bench, extracted core
    * - analog top at code 22 and at code 30 (top of the accepted range), tt
      - 9.44 and 9.76 uA, so the IP draws about 9.89 uA at code 30
      - active bench (``signoff sim signoff/sutqtrim.toml active --corner tt``)
    * - asleep, ff_hot, bench clock running
-     - 160.8 nA (vdd 160.2 nA, vddd 0.69 nA)
+     - 165.2 nA (vdd 164.5 nA, vddd 0.69 nA)
      - wake bench, extracted core
    * - aon alone asleep, ff_hot
      - 16.9 nA from vdd, 0.69 nA through the off header
@@ -363,7 +363,7 @@ the wake bench, about bp's settled mean.
 Results
 -------
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit b34682c
+The figures below come from the signoff run of .ci/run on a clean clone of commit 06bf1e4
 (``signoff run signoff/sutqtrim.toml``), at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and
 ff_hot (1.32 V, 85 C), and over ten fixed-seed mismatch samples at tt where a row asks for it.
 Every bench that holds sos simulates its extraction (extracted core); the other blocks are
@@ -381,33 +381,33 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - Bench
    * - q_cal_tt
      - 1.7 to 2.3
-     - 2.05
+     - 2.123
      - tt
-     - 0.249
+     - 0.177
      - cal
    * - q_cal
      - 1.7 to 2.3
      - 2.123
-     - ff_hot
+     - tt
      - 0.177
      - cal
    * - q_cal_mismatch
      - 1.7 to 2.3
-     - 2.215
-     - tt sample 2
-     - 0.0854
+     - 2.17
+     - tt sample 3
+     - 0.13
      - cal
    * - q_half_it
      - 1.65 to 2.35
-     - 2.04
+     - 2.112
      - tt
-     - 0.31
+     - 0.238
      - wake
    * - q_double_it
      - 1.65 to 2.35
-     - 2.239
+     - 2.235
      - ff_hot
-     - 0.111
+     - 0.115
      - wake
    * - cal_time
      - at most 300 us
@@ -417,27 +417,27 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - cal
    * - wake_settle
      - at most 10 us
-     - 6
-     - tt
-     - 4
+     - 7
+     - ss_cold
+     - 3
      - wake
    * - quiet_after_search
      - at most 50 us
-     - 11.92
+     - 11.96
      - ss_cold
-     - 38.1
+     - 38
      - cal
    * - i_active
      - at most 10 uA
-     - 9.491
+     - 9.53
      - tt
-     - 0.509
+     - 0.47
      - cal
    * - i_powerdown
      - at most 300 nA
-     - 165.5
+     - 165.2
      - ff_hot
-     - 134
+     - 135
      - wake
    * - fi_stability
      - at least 60 deg
@@ -453,21 +453,21 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - loops
    * - thd (stretch)
      - at most 2 %
-     - 0.1624
+     - 0.1597
      - ff_hot
      - 1.84
      - thd
    * - noise (stretch)
      - at most 300 uV rms
-     - 1898
+     - 1896
      - ff_hot
      - -1.6e+03
      - noise
    * - model_agreement
      - at most 10 %
-     - 4.282
+     - 4.299
      - ff_hot
-     - 5.72
+     - 5.7
      - model
    * - logic_bench
      - at most 0
@@ -513,9 +513,9 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - dac
    * - bias_wake
      - at most 2 us
-     - 1
+     - 1.478
      - ff_hot
-     - 1
+     - 0.522
      - biasing
    * - edge_over_it
      - at most 0.03
@@ -555,9 +555,9 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - detector
    * - alpha_lsb
      - 0.019 to 0.021
-     - 0.01995
+     - 0.01993
      - ff_hot
-     - 0.000946
+     - 0.000933
      - model_alpha
    * - kick_ring
      - 5 to 12 mV
@@ -567,7 +567,7 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - kick
    * - f0_tt
      - 1000 to 1080 kHz
-     - 732.9
+     - 733
      - tt
      - -267
      - cal
@@ -591,15 +591,15 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - wake
    * - q_retained_warming
      - 1.7 to 2.3
-     - 2.052
-     - ss_cold
-     - 0.248
+     - 2.085
+     - tt
+     - 0.215
      - retained
    * - q_retained_cooling
      - 1.7 to 2.3
-     - 1.897
-     - ss_cold
-     - 0.197
+     - 1.943
+     - tt
+     - 0.243
      - retained
    * - aon_store
      - at most 0
@@ -676,7 +676,7 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
 
 Every row once met is met. f0_tt (733 kHz at tt) and sos_mim_share (0.020) are missed and
 stand in signoff/pending, and the noise stretch row is missed. Over the ten mismatch samples at
-tt the trimmed Q lies between 1.87 and 2.21. The trimmed code is 20 at tt and ss_cold and 22 at
+tt the trimmed Q lies between 1.89 and 2.17. The trimmed code is 21 at tt and ss_cold and 22 at
 ff_hot, and calibration takes 60 clock cycles at every corner. The table below comes from the
 earlier run of commit d214002, before the input wells were counted, and has not been refreshed.
 
@@ -870,8 +870,12 @@ The items below stand in signoff/pending, which CI prints.
 - The wells are counted by a stand-in built from the kit's isolation-box junction, since the
   extraction gives none.
 - The noise stretch row is missed (1.4 to 1.9 mV rms against 300 uV).
+- Over a second draw of 40 mismatch samples at tt (``make mismatch``) three parts trim outside
+  1.7 to 2.3 (1.666 to 2.305), because the found edge and with it the removed alpha follow the
+  transconductance mismatch of wlr_ota's mirrors. Larger mirrors would move the edge with I_T
+  beyond the row edge_over_it at ff_hot (design notes).
 
-The routed logic's idle current, 94 nA at tt, is mostly its clock tree ahead of the clock gate.
+The routed logic's idle current, 96 nA at tt, is mostly its clock tree ahead of the clock gate.
 The comparator's hold current is topped up at the fast corner by the leakage of an off pMOS, which
 grows steeply with temperature. Above about 95 C at the fast corner trip would no longer release
 (design notes), so the device must be re-sized for a wider temperature range.

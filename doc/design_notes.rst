@@ -356,6 +356,65 @@ Supply symbols in the drawn schematics
    and the next stage). Supplies are drawn as labels on rails, and no cell netlist has a .GLOBAL
    line.
 
+Calibrated Q over a second mismatch draw
+   ``make mismatch`` runs the cal bench at tt over 40 mismatch samples of signoff's seed 2,
+   other than CI's ten. On commit c0d0f14 (extracted core, wells counted) 36 samples calibrated
+   within 1.7 to 2.3 and three did not: sample 20038 found its edge at code 33 and stored code 5
+   (Q 1.609), 20036 at 36 (Q 1.637) and 20007 at 37 (Q 1.678). Sample 20012 stopped at 106 us
+   with the time step collapsing in the outer diode of the wells' stand-in. Over the 39 that
+   ran, Q was 1.609 to 2.295 (sigma 0.145) and the found edge lay at codes 33 to 56 (sigma 4.8
+   codes). The trimmed Q follows the edge's current ratio (correlation 0.89), so the parts that
+   miss low are those whose feedback pair is strong against FI1: the back-off of 28 codes
+   removes more alpha from them.
+
+   The edge's spread is the transconductance mismatch of the cells and of the tails. G of one
+   wlr_ota at 1 uA spreads by 3.8% (100 samples of the cell's DC transfer), by 3.9% with only its
+   weak-inversion nMOS mirrors mismatched, 1.7% with only the pMOS mirror, and 0.1% with only the
+   input pair or the cascodes. alpha's step per code spread by 1.9% over 20 samples of the
+   model_alpha bench; with one group of devices mismatched at a time it spread by 1.47% from the
+   DAC reference and tail sinks of the bias block (0.4/16 um each), 0.72% from the pMOS tail
+   mirrors and 0.38% from the DAC's units.
+
+   Three changes were tried.
+
+   - nMOS mirrors of 18/1.5 um (four times the area) and a pMOS mirror of 12/1 um (twice). G
+     spread by 2.0% and the offset by 11.5 mV (20.4 mV before), V_L fell to 407 mV and f0 of the
+     cal bench at tt rose from 733 to 771 kHz (code 13, Q 1.981, with the sinks of the third
+     change). But the edge of sos_ring moved
+     with I_T by 0.106 at ff_hot against the 0.03 of edge_over_it (1.927, 1.869 and 1.822 at
+     0.5x, 1x and 2x, extracted core), and by 0.021 and 0.017 at tt and ss_cold. Two effects add
+     up. The inversion charge of a longer channel makes the mirror's lag grow with f0 as the
+     square of its length, and at ff_hot the mirror diode sits at 35 to 77 mV, below 3 U_T, so
+     its own drain term raises its conductance at low current. The change was left out.
+   - Short nMOS mirrors of 0.75 um with more width: 13.5 um in three fingers (1.5 times the
+     area) and 18 um in four and in eight fingers (twice). Narrow fingers raise the diode's
+     Vgs at ff_hot and 0.25 uA (46 mV in eight fingers against 40 mV in four), but the wider
+     device stays below the present 60 mV. On the schematic at ff_hot edge_over_it read 0.028,
+     0.044 and 0.034, against 0.012 for the present cell, and the extracted core adds about
+     0.005. None was kept. The lag of a weak-inversion mirror at f0 is 2 pi f0 n U_T C_m / I,
+     so at a given f0 and current the square of the mirrors' mismatch times their lag is fixed,
+     and the diode at ff_hot caps the area near today's.
+   - DAC reference and tail sinks of four times the area. A single 0.8/32 um sink moved the
+     tail current from 0.833 to 0.947 uA at ss_cold (1.024 to 1.063 uA at tt), because the
+     threshold of a long lv nMOS depends on its width and length. Each sink is now two parallel
+     series pairs of the 0.4/16 um device, which keep the tails at 1.024, 0.837 and 1.237 uA
+     (tt, ss_cold, ff_hot). alpha's step spreads by 1.1% over the same 20 samples, bias_wake
+     rose from 1.00 to 1.48 us at ff_hot, and the wake bench's worst gain settling from 6 to
+     7 us (at ss_cold). The nominal part now finds code 21 at tt (Q 2.123) against 20 (Q 2.051),
+     one code of the edge's quantization. This change is kept. ``make mismatch`` then gave 40
+     runs, Q 1.666 to 2.305 (sigma 0.138), with 20036 (1.666), 20038 (1.669) and 20025 (2.305)
+     outside the limits, and CI's ten samples gave 1.892 to 2.170.
+
+   The row stands in signoff/pending with these figures. Within the 10 uA supply row the
+   mirrors cannot grow, so a further cut of the spread needs more current in the cells.
+
+Time step of a mismatch sample at trtol 7
+   Sample 20012 of ``make mismatch`` stopped with the time step collapsing in a well diode of
+   the stand-in, in the cal deck, which kept ngspice's trtol at 7 beside the co-simulated logic.
+   With the trtol of 1 that ngspice sets beside XSPICE devices the same deck ran through in 7.6
+   minutes (code 19, Q 2.040), and the cal run at tt took 8 min 25 s against 8 min 17 s. The
+   cal deck now keeps a trtol of 1.
+
 aon
 ---
 
@@ -516,7 +575,7 @@ Sleep latch set in a wake run at ff_hot
    logic's sleep stayed low throughout. The same deck ran through with ngspice's trtol of 1
    beside the XSPICE devices, and with half the leakage device, so the set came from the time
    step, which the trtol of 7 taken over from the cal deck had loosened. The wake deck keeps a
-   trtol of 1. The cal deck keeps 7, since pd_req stays low there and holds the latch clear.
+   trtol of 1, as the cal deck now does (Time step of a mismatch sample at trtol 7).
 
 Kick capacitor fault through the layout
    The kick capacitor fault was first drawn at 2.23 um in both spice/sos.spice and the layout

@@ -336,3 +336,10 @@ measurements beside it gave the findings below.
        (LVS)
      - met: kick_cap_wide keeps LVS matched and rings 13.4 mV at tt (kick_ring, 5 to 12 mV);
        input_wells_touching is caught by LVS
+   * - D6
+     - A second draw of 40 mismatch samples trimmed three parts outside 1.7 to 2.3, since the
+       found edge follows FB's gain against FI1.
+     - minor
+     - Larger DAC and tail sinks; larger mirrors broke edge_over_it.
+     - ``make mismatch``
+     - open: 1.666 to 2.305, listed

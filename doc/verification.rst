@@ -156,12 +156,11 @@ analog blocks through the kit's standard-cell buffers on vddd_sw. The co-simulat
 no current, so the cal bench adds the idle current of the routed netlist (build/flow, in the
 kit's cell transistors) from a short deck of its own at the same corner. The routed netlist
 inside the long decks made them about ten times slower in a trial run, so it stays out of them.
-ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which
-doubles the time steps around every logic edge, so the cal deck sets xtrtol to keep the
-default. At ff_hot this made the deck about a fifth faster and left the code, the Q figures and
-the times as they were (Q within 0.05%). The wake deck keeps ngspice's trtol of 1, because with
-7 it set aon's sleep latch in the middle of the search at ff_hot, where pd_req is high and the
-latch holds its state alone (a run with trtol 1 on the same netlist calibrated as it should).
+ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present, and
+both whole-circuit decks keep that 1. With 7 the wake deck set aon's sleep latch in the middle of
+the search at ff_hot, where pd_req is high and the latch holds its state alone, and the cal deck
+of one mismatch sample stopped with the time step collapsing in the wells' stand-in (design
+notes).
 
 The measurements in meas/ are tested by tests/test_meas.py on signals with known answers (ring
 downs of known Q with a DC offset, envelopes, loop gains with known margins, tones with known
@@ -307,6 +306,18 @@ store, hold, err, sleep and por case read back with no wrong bit, the register w
 (ff, 85 C, 1.32 V, wcs passives), the isolated outputs stayed below 1.6 mV, and aon drew at most
 17.6 nA asleep (the same crossing).
 
+Second mismatch draw
+--------------------
+
+``make mismatch`` runs the cal bench at tt over 40 mismatch samples of another draw than CI's
+(``signoff run mismatch/sutqtrim_mismatch.toml --seed 2``, about 40 minutes on 8 cores), with
+its own row q_cal_mismatch_wide (1.7 to 2.3). On this revision it gave Q of 1.666 to 2.305
+(extracted core, wells counted), with samples 20036 (1.666), 20038 (1.669) and 20025 (2.305)
+outside the limits, and CI's ten samples gave 1.892 to 2.170 in ``signoff sim ... cal --samples
+10``. The row is listed in signoff/pending, and the design notes (Calibrated Q over a second
+mismatch draw) give its cause and the attempts. The real-number model's yield was not run
+again on this revision, so it does not predict this count.
+
 Planted faults
 --------------
 
@@ -315,11 +326,11 @@ eight, a slip in the bus range of its instance in xschem/alpha_dac.sch. The dac 
 reads a smallest code step of about -1.0 LSB, and the row dac_monotonic (at least -0.5 LSB)
 fails.
 
-tests/faults/dac_reference_wide.patch draws the dac reference sink of the bias block 0.5 um
-wide, the width of the reference diode beside it, in place of 0.4 um. The dac then takes
-1.0 uA in place of 0.8 uA, and the model's alpha per code grows by a quarter. The model_alpha
-bench reads an alpha step of 0.0249 at tt (run by hand on a patched copy), and the row
-alpha_lsb (0.019 to 0.021) fails.
+tests/faults/dac_reference_wide.patch draws the upper devices of the dac reference sinks of
+the bias block 0.5 um wide, the width of the reference diode beside them, in place of 0.4 um.
+The dac then takes about a tenth more than 0.8 uA, and the model's alpha per code grows by as
+much. The model_alpha deck reads an alpha step of 0.0221 at tt (ngspice run by hand on the
+patched schematic's netlist), and the row alpha_lsb (0.019 to 0.021) fails.
 
 tests/faults/kick_cap_wide.patch draws the kick capacitor at 1.73 um square in place of
 1.23 um, in spice/sos.spice and layout/sos.tcl together, so LVS of the drawn core still matches
@@ -338,10 +349,8 @@ shorted, and the layout fault is caught.
 Run time
 --------
 
-The whole of CI (.ci/run on a clean clone of commit b34682c, 8 cores, empty HOME) took 2087 s
-of wall time and 244 minutes of CPU time (the shell's ``times`` at the end of .ci/run), with the
-drawn core's configuration run beside the IP's. An earlier clean-clone run of this revision's
-benches, with the wake deck at the cal deck's trtol of 7, took 1653 s. The wake deck now keeps
-a trtol of 1 (design notes), which lengthens its longest run, and three qcode runs for the
-datasheet's plots shared the machine during the last minutes of the b34682c run. CI is over the
-30 minutes aimed at. The earlier run on commit d214002 took 2083 s.
+The whole of CI (.ci/run on a clean clone of commit 06bf1e4, 8 cores, empty HOME) took 2182 s
+of wall time and 254 minutes of CPU time (the shell's ``times`` at the end of .ci/run), with the
+drawn core's configuration run beside the IP's. CI is over the 30 minutes aimed at. The run of
+commit b34682c, with the cal deck at a trtol of 7, took 2087 s, and the earlier run with the
+wake deck at 7 as well took 1653 s. Both decks now keep a trtol of 1 (design notes).

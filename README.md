@@ -19,28 +19,30 @@ The transfer function is bp/vin = tau s / (tau^2 s^2 + (2 - alpha) tau s + 1) wi
 
 ## Results
 
-Figures come from the signoff run of .ci/run on a clean clone of commit b34682c, at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C), and over ten fixed-seed mismatch samples at tt. Every bench that holds sos simulates its extraction with the stand-in of its input wells (extracted core); the other blocks are simulated from their schematics. CI ended SIGNOFF OPEN: every row once met passes, and the open items below are listed in signoff/pending. signoff/sos.toml ends SIGNOFF PASS.
+Figures come from the signoff run of .ci/run on a clean clone of commit 06bf1e4, at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C), and over ten fixed-seed mismatch samples at tt. Every bench that holds sos simulates its extraction with the stand-in of its input wells (extracted core); the other blocks are simulated from their schematics. CI ended SIGNOFF OPEN: every row once met passes, and the open items below are listed in signoff/pending. signoff/sos.toml ends SIGNOFF PASS.
 
 | Row | Limit | Worst | At | Range over the runs |
 |---|---|---|---|---|
-| q_cal_tt | 1.7 to 2.3 | 2.051 | tt | |
-| q_cal | 1.7 to 2.3 | 2.123 | ff_hot | 2.026 to 2.123 |
-| q_cal_mismatch | 1.7 to 2.3 | 2.215 | tt, sample 2 | 1.874 to 2.215 |
-| q_half_it | 1.65 to 2.35 | 2.040 | tt | 2.015 to 2.040 |
-| q_double_it | 1.65 to 2.35 | 2.240 | ff_hot | 2.050 to 2.240 |
+| q_cal_tt | 1.7 to 2.3 | 2.123 | tt | |
+| q_cal | 1.7 to 2.3 | 2.123 | tt | 2.098 to 2.123 |
+| q_cal_mismatch | 1.7 to 2.3 | 2.170 | tt, sample 3 | 1.892 to 2.170 |
+| q_half_it | 1.65 to 2.35 | 2.112 | tt | 2.010 to 2.112 |
+| q_double_it | 1.65 to 2.35 | 2.235 | ff_hot | 2.122 to 2.235 |
 | cal_time | 300 us | 240 us | every corner | |
-| i_active | 10 uA | 9.491 uA | tt | |
-| i_powerdown | 300 nA | 165.5 nA | ff_hot | |
-| model_agreement | 10% | 4.28% | ff_hot | 2.22 to 4.28% |
+| i_active | 10 uA | 9.530 uA | tt | |
+| i_powerdown | 300 nA | 165.2 nA | ff_hot | |
+| model_agreement | 10% | 4.30% | ff_hot | 1.50 to 4.30% |
 | sos_node_match (project) | 1% | 0.09% | tt | |
 | f0_tt (project, open) | 1000 to 1080 kHz | 733 kHz | tt | |
 | sos_mim_share (project, open) | at least 0.5 | 0.020 | tt | |
 | thd (stretch) | 2% | 0.16% | ff_hot | |
-| noise (stretch, missed) | 300 uV rms | 1898 uV rms | ff_hot | 1382 to 1898 |
+| noise (stretch, missed) | 300 uV rms | 1897 uV rms | ff_hot | 1380 to 1897 |
 
-doc/datasheet.rst lists the operating point, the centre frequency over the corners and the law of f0 against I_T and temperature. With the input wells counted the section's f0 is 733 kHz at tt (609 kHz at ss_cold, 843 kHz at ff_hot), so a 1 MHz IF sits on its upper skirt. The well-input cell's 436 mV linear range lets a node hold only 352 fF at 1 uA, and v1 carries about 505 fF of devices, wiring and wells. The design notes (Node budget) record the attempts on the cell and the one that reaches 1 MHz within the supply row (an output mirror gain of 3 at 0.5 uA), which is not built. Over 1000 fixed-seed mismatch draws at tt the real-number model calibrated 94.5% of parts within every Q row (`make yield`, run on commit 4df567c, before the input wells were counted and the core was redrawn; not run again since), and 5.3% ended the search with cal_err.
+doc/datasheet.rst lists the operating point, the centre frequency over the corners and the law of f0 against I_T and temperature. With the input wells counted the section's f0 is 733 kHz at tt (612 kHz at ss_cold, 840 kHz at ff_hot), so a 1 MHz IF sits on its upper skirt. The well-input cell's 436 mV linear range lets a node hold only 352 fF at 1 uA, and v1 carries about 505 fF of devices, wiring and wells. The design notes (Node budget) record the attempts on the cell and the one that reaches 1 MHz within the supply row (an output mirror gain of 3 at 0.5 uA), which is not built. Over 1000 fixed-seed mismatch draws at tt the real-number model calibrated 94.5% of parts within every Q row (`make yield`, run on commit 4df567c, before the input wells were counted and the core was redrawn; not run again since), and 5.3% ended the search with cal_err.
 
-Open items in signoff/pending: f0_tt and sos_mim_share (above), the wells counted by a stand-in because the extraction gives none (tool), and the noise stretch row. CI took 2087 s on 8 cores in that run, over the 30 minutes aimed at.
+Outside CI, `make mismatch` calibrates 40 mismatch samples of another draw at tt, and three of them trim outside 1.7 to 2.3 (Q 1.666 to 2.305, doc/verification.rst).
+
+Open items in signoff/pending: f0_tt and sos_mim_share (above), the wells counted by a stand-in because the extraction gives none (tool), the noise stretch row, and the second mismatch draw of `make mismatch`. CI took 2182 s on 8 cores in that run, over the 30 minutes aimed at.
 
 ## Blocks
 
@@ -69,6 +71,7 @@ Two commands set up a fresh machine of this kind and run the work. The first bui
 
 Outside CI:
 - `make yield` runs the real-number model over 1000 fixed-seed mismatch draws at tt, with spreads from ten mismatch samples of the block benches (about 50 minutes on two cores, with the model bench at tt), and leaves build/yield/result.txt.
+- `make mismatch` runs the power-on calibration at tt over 40 mismatch samples of a draw other than CI's (about 40 minutes on 8 cores), and prints its table; its row is listed in signoff/pending (doc/verification.rst).
 - `make crossings` runs the block benches and one calibration at the crossings of the supply, temperature and passive ranges (about 40 minutes of CPU time on two cores), and prints their table.
 - `make plots` writes the datasheet's curves from a whole signoff run (needs matplotlib), and `make doc/sos_layout.png` the picture of the drawn core.
 
