@@ -368,19 +368,19 @@ Calibrated Q over a second mismatch draw
    removes more alpha from them.
 
    The edge's spread is the transconductance mismatch of the cells and of the tails. G of one
-   wlr_ota at 1 uA spreads by 3.8% (100 samples of the cell's DC transfer), by 3.9% with only its
-   weak-inversion nMOS mirrors mismatched, 1.7% with only the pMOS mirror, and 0.1% with only the
-   input pair or the cascodes. alpha's step per code spread by 1.9% over 20 samples of the
-   model_alpha bench; with one group of devices mismatched at a time it spread by 1.47% from the
-   DAC reference and tail sinks of the bias block (0.4/16 um each), 0.72% from the pMOS tail
-   mirrors and 0.38% from the DAC's units.
+   wlr_ota at 1 uA spreads by 3.8% (100 samples of the schematic's DC transfer, in ngspice
+   decks run by hand), by 3.9% with only its weak-inversion nMOS mirrors mismatched, 1.7% with
+   only the pMOS mirror, and 0.1% with only the input pair or the cascodes. alpha's step per
+   code spread by 1.9% over 20 samples of the model_alpha bench (schematic). With one group of
+   devices mismatched at a time it spread by 1.47% from the DAC reference and tail sinks of the
+   bias block (0.4/16 um each), 0.72% from the pMOS tail mirrors and 0.38% from the DAC's units.
 
    Three changes were tried.
 
    - nMOS mirrors of 18/1.5 um (four times the area) and a pMOS mirror of 12/1 um (twice). G
      spread by 2.0% and the offset by 11.5 mV (20.4 mV before), V_L fell to 407 mV and f0 of the
-     cal bench at tt rose from 733 to 771 kHz (code 13, Q 1.981, with the sinks of the third
-     change). But the edge of sos_ring moved
+     cal bench at tt rose from 733 to 771 kHz (code 13, Q 1.981, ``signoff sim`` at tt on the
+     extracted core, with the sinks of the third change). But the edge of sos_ring moved
      with I_T by 0.106 at ff_hot against the 0.03 of edge_over_it (1.927, 1.869 and 1.822 at
      0.5x, 1x and 2x, extracted core), and by 0.021 and 0.017 at tt and ss_cold. Two effects add
      up. The inversion charge of a longer channel makes the mirror's lag grow with f0 as the
@@ -401,9 +401,9 @@ Calibrated Q over a second mismatch draw
      (tt, ss_cold, ff_hot). alpha's step spreads by 1.1% over the same 20 samples, bias_wake
      rose from 1.00 to 1.48 us at ff_hot, and the wake bench's worst gain settling from 6 to
      7 us (at ss_cold). The nominal part now finds code 21 at tt (Q 2.123) against 20 (Q 2.051),
-     one code of the edge's quantization. This change is kept. ``make mismatch`` then gave 40
-     runs, Q 1.666 to 2.305 (sigma 0.138), with 20036 (1.666), 20038 (1.669) and 20025 (2.305)
-     outside the limits, and CI's ten samples gave 1.892 to 2.170.
+     one code of the edge's quantization. This change is kept. ``make mismatch`` on commit
+     06bf1e4 then gave 40 runs, Q 1.666 to 2.305 (sigma 0.138), with 20036 (1.666), 20038
+     (1.669) and 20025 (2.305) outside the limits, and CI's ten samples gave 1.892 to 2.170.
 
    The row stands in signoff/pending with these figures. Within the 10 uA supply row the
    mirrors cannot grow, so a further cut of the spread needs more current in the cells.

@@ -311,7 +311,7 @@ Second mismatch draw
 
 ``make mismatch`` runs the cal bench at tt over 40 mismatch samples of another draw than CI's
 (``signoff run mismatch/sutqtrim_mismatch.toml --seed 2``, about 40 minutes on 8 cores), with
-its own row q_cal_mismatch_wide (1.7 to 2.3). On this revision it gave Q of 1.666 to 2.305
+its own row q_cal_mismatch_wide (1.7 to 2.3). On commit 06bf1e4 it gave Q of 1.666 to 2.305
 (extracted core, wells counted), with samples 20036 (1.666), 20038 (1.669) and 20025 (2.305)
 outside the limits, and CI's ten samples gave 1.892 to 2.170 in ``signoff sim ... cal --samples
 10``. The row is listed in signoff/pending, and the design notes (Calibrated Q over a second

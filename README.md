@@ -40,7 +40,7 @@ Figures come from the signoff run of .ci/run on a clean clone of commit 06bf1e4,
 
 doc/datasheet.rst lists the operating point, the centre frequency over the corners and the law of f0 against I_T and temperature. With the input wells counted the section's f0 is 733 kHz at tt (612 kHz at ss_cold, 840 kHz at ff_hot), so a 1 MHz IF sits on its upper skirt. The well-input cell's 436 mV linear range lets a node hold only 352 fF at 1 uA, and v1 carries about 505 fF of devices, wiring and wells. The design notes (Node budget) record the attempts on the cell and the one that reaches 1 MHz within the supply row (an output mirror gain of 3 at 0.5 uA), which is not built. Over 1000 fixed-seed mismatch draws at tt the real-number model calibrated 94.5% of parts within every Q row (`make yield`, run on commit 4df567c, before the input wells were counted and the core was redrawn; not run again since), and 5.3% ended the search with cal_err.
 
-Outside CI, `make mismatch` calibrates 40 mismatch samples of another draw at tt, and three of them trim outside 1.7 to 2.3 (Q 1.666 to 2.305, doc/verification.rst).
+Outside CI, `make mismatch` calibrates 40 mismatch samples of another draw at tt, and three of them trim outside 1.7 to 2.3 (Q 1.666 to 2.305 on commit 06bf1e4, extracted core, doc/verification.rst).
 
 Open items in signoff/pending: f0_tt and sos_mim_share (above), the wells counted by a stand-in because the extraction gives none (tool), the noise stretch row, and the second mismatch draw of `make mismatch`. CI took 2182 s on 8 cores in that run, over the 30 minutes aimed at.
 
