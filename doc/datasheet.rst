@@ -70,7 +70,12 @@ Pins
    * - bp_p, bp_n
      - out
      - vdd
-     - band-pass output bp = v(bp_p) - v(bp_n) (v1 and v2), each rated for one wlr_ota input
+     - band-pass output bp = v(bp_p) - v(bp_n) (v1 and v2); the Q and f0 figures are run with
+       each output loaded as in the cal bench by one input of a wlr_ota of the schematic, 53.6 fF
+       at 1 MHz and tt (42.6 fF of the 40/0.4 um input device and the 11 fF well load CWA, cell
+       at mid supply, design notes, Node budget); a heavier load lowers f0 and raises the
+       trimmed Q, and an input drawn as in the core, its two wells counted at 18.6 fF each as
+       the core's stand-in counts them, holds about 80 fF before its wiring
    * - iref
      - in
      - vdd
@@ -199,7 +204,7 @@ in qtrim_ctrl is lost when vddd_sw is off and returns through its reset.
      - Meaning
    * - C_NOM
      - 22
-     - reset code, alpha 1.44 before trim, the trimmed code at tt
+     - reset code, alpha 1.44 before trim, one above the cal bench's trimmed code at tt (21)
    * - N_B
      - 28
      - back-off in codes (alpha 0.56)
@@ -232,7 +237,7 @@ are the worst over the corners in the run named under Results.
      - 240 us at every corner
    * - last search step to bp within 1 mV of its mean
      - mute falls two cycles after the store strobe, and the input then settles
-     - 10.1 to 10.6 us
+     - 10.9 to 12.0 us (cal bench, CI run of 06bf1e4)
    * - store strobe after the final code
      - 1 cycle
      - the retained register settles 8.5 to 12.9 ns after the strobe rises (aon bench)
@@ -250,7 +255,7 @@ are the worst over the corners in the run named under Results.
      - gates only
    * - pd_req rising during a search
      - pd rises when the search ends
-     - pd stays below 16 mV through the search (wake bench)
+     - pd stays below 23 mV through the search (wake bench, CI run of 06bf1e4)
 
 Operating point
 ---------------
@@ -301,11 +306,12 @@ tt, about 98% of it devices, wiring and wells, and f0 lies well below the 1 MHz 
    * - ten mismatch samples at tt
      - 697 to 761 kHz
 
-At a fixed process the PTAT reference raises f0 with temperature more than V_L lowers it. The
-retained bench (trim search on sos, bias and alpha_dac, PTAT reference) reads 663 kHz at -20 C
-and 1.08 V and 785 kHz at 85 C and 1.32 V at tt, 597 and 722 kHz at ss, and 730 and 832 kHz at
-ff, about as T^0.5. Against I_T the wake bench reads 390, 733 and 1358 kHz at 0.5x, 1x and 2x at tt,
-close to proportional, since V_L grows only slowly with the tail current.
+At a fixed process the PTAT reference raises f0 with temperature more than V_L lowers it. In the
+CI run of 06bf1e4 the retained bench (trim search on sos, bias and alpha_dac, PTAT reference)
+reads 665 kHz at -20 C and 1.08 V and 784 kHz at 85 C and 1.32 V at tt, 600 and 722 kHz at ss,
+and 731 and 828 kHz at ff, about as T^0.5. Against I_T the wake bench reads 388 and 1365 kHz at
+0.5x and 2x at tt, against 733 kHz at 1x in the cal bench, close to proportional, since V_L
+grows only slowly with the tail current.
 
 Supply current
 --------------
@@ -342,7 +348,9 @@ Output at sleep and wake
 
 While the IP sleeps, v1 and v2 are no longer driven and drift apart, so the next stage sees a
 transient on bp at each sleep and at each wake. The figures are the worst over the corners of
-the wake bench, about bp's settled mean.
+the wake bench in the CI run of 06bf1e4 (extracted core), about bp's settled mean. The drift is
+over the bench's first sleep, 42 us from the end of the search to the wake at 1x I_T; the step
+and the settling time are at the wakes at 0.5x and 2x I_T, each after a 10 us sleep.
 
 .. list-table::
    :header-rows: 1
@@ -350,15 +358,22 @@ the wake bench, about bp's settled mean.
    * - Figure
      - Worst
      - At
-   * - drift of bp over a sleep
-     - 362 mV
+   * - drift of bp over a 42 us sleep
+     - 387 mV
      - ff_hot
-   * - step of bp at a wake
-     - 365 mV
-     - ff_hot
+   * - step of bp at a wake after a 10 us sleep
+     - 429 mV
+     - ff_hot, 0.5x I_T
    * - time after a wake until bp stays within 1 mV of its mean
-     - 7.9 us
+     - 11.2 us
      - ss_cold
+
+A longer sleep can give a larger step. At tt and ss_cold bp is still drifting at the end of the
+42 us sleep (332 and 128 mV), and the wake at 1x after it steps bp by 326 and 125 mV (with the
+bench's 5 mV tone on the input), against 174 and 106 mV at the wakes after 10 us. At ff_hot bp
+swings out within about 2 us of the sleep and is back within 1 mV of zero about 12 us later;
+with the sleep before the 0.5x wake stretched from 10 to 200 us, the step at ff_hot was 433 mV
+(the wake bench's ff_hot deck of that run with its pd_req changed, extracted core).
 
 Results
 -------
@@ -451,7 +466,7 @@ The worst figure is the one nearest its limit, and a negative margin is a miss.
      - tt
      - 16.2
      - loops
-   * - thd (stretch)
+   * - thd (stretch, 1 MHz tone)
      - at most 2 %
      - 0.1597
      - ff_hot

@@ -9,6 +9,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+# the stimulus of a row's figure, where the bench's differs from what the row's words suggest:
+# the thd bench drives a 1 MHz tone, while the section's f0 lies below 1 MHz
+STIMULUS = {"thd": "1 MHz tone"}
+
 
 def rows(configuration):
     """Every [[spec]] of a configuration, those of its included files first, by name; paths are
@@ -44,6 +48,12 @@ def limit(spec):
     return f"at least {spec['min']:g}{unit}" if "min" in spec else f"at most {spec['max']:g}{unit}"
 
 
+def label(spec):
+    """A row's name with what the reader must know beside it: a stretch row, and its stimulus."""
+    notes = (["stretch"] if spec.get("stretch") else []) + ([STIMULUS[spec["name"]]] if spec["name"] in STIMULUS else [])
+    return f"{spec['name']} ({', '.join(notes)})" if notes else spec["name"]
+
+
 def table(configuration, values):
     specs = rows(configuration)
     figures = {}
@@ -58,13 +68,12 @@ def table(configuration, values):
     for name, spec in specs.items():
         bench = spec["figure"].split(".")[0]
         if name not in figures:
-            lines += [f"   * - {name}", f"     - {limit(spec)}", "     - not run", "     -", "     -",
+            lines += [f"   * - {label(spec)}", f"     - {limit(spec)}", "     - not run", "     -", "     -",
                       f"     - {bench}"]
             continue
         worst = min(figures[name], key=lambda line: margin(spec, float(line["value"])))
         value = float(worst["value"])
-        stretch = " (stretch)" if spec.get("stretch") else ""
-        lines += [f"   * - {name}{stretch}", f"     - {limit(spec)}", f"     - {value:.4g}", f"     - {worst['where']}",
+        lines += [f"   * - {label(spec)}", f"     - {limit(spec)}", f"     - {value:.4g}", f"     - {worst['where']}",
                   f"     - {margin(spec, value):.3g}", f"     - {bench}"]
     return "\n".join(lines) + "\n"
 

@@ -65,8 +65,8 @@ Benches
      - fi_pm_deg, det_pm_deg
    * - thd, noise
      - command meas.trim
-     - sos, bias and alpha_dac; trim search by kicked trials from the MSB, then a 20 mV tone
-       with an FFT, or .noise
+     - sos, bias and alpha_dac; trim search by kicked trials from the MSB, then a 20 mV peak tone
+       at 1 MHz with an FFT, or .noise
      - thd_pct, vn_uv
    * - logic
      - command, no corners

@@ -53,3 +53,9 @@ def test_unknown_row_and_missing_file_fail(tmp_path, monkeypatch):
         rows.table(CASES / "missing.toml", values(tmp_path, []))
     with pytest.raises((SystemExit, ValueError)):
         rows.table(CASES / "config.toml", values(tmp_path, [["gain", "tt", "two", "", "schematic"]]))
+
+
+def test_label_names_stretch_and_stimulus():
+    assert rows.label({"name": "thd", "stretch": True}) == "thd (stretch, 1 MHz tone)"
+    assert rows.label({"name": "noise", "stretch": True}) == "noise (stretch)"
+    assert rows.label({"name": "gain"}) == "gain"

@@ -35,7 +35,7 @@ Figures come from the signoff run of .ci/run on a clean clone of commit 06bf1e4,
 | sos_node_match (project) | 1% | 0.09% | tt | |
 | f0_tt (project, open) | 1000 to 1080 kHz | 733 kHz | tt | |
 | sos_mim_share (project, open) | at least 0.5 | 0.020 | tt | |
-| thd (stretch) | 2% | 0.16% | ff_hot | |
+| thd (stretch, 1 MHz tone) | 2% | 0.16% | ff_hot | |
 | noise (stretch, missed) | 300 uV rms | 1897 uV rms | ff_hot | 1380 to 1897 |
 
 doc/datasheet.rst lists the operating point, the centre frequency over the corners and the law of f0 against I_T and temperature. With the input wells counted the section's f0 is 733 kHz at tt (612 kHz at ss_cold, 840 kHz at ff_hot), so a 1 MHz IF sits on its upper skirt. The well-input cell's 436 mV linear range lets a node hold only 352 fF at 1 uA, and v1 carries about 505 fF of devices, wiring and wells. The design notes (Node budget) record the attempts on the cell and the one that reaches 1 MHz within the supply row (an output mirror gain of 3 at 0.5 uA), which is not built. Over 1000 fixed-seed mismatch draws at tt the real-number model calibrated 94.5% of parts within every Q row (`make yield`, run on commit 4df567c, before the input wells were counted and the core was redrawn; not run again since), and 5.3% ended the search with cal_err.
