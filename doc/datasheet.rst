@@ -369,11 +369,12 @@ and the settling time are at the wakes at 0.5x and 2x I_T, each after a 10 us sl
      - ss_cold
 
 A longer sleep can give a larger step. At tt and ss_cold bp is still drifting at the end of the
-42 us sleep (332 and 128 mV), and the wake at 1x after it steps bp by 326 and 125 mV (with the
-bench's 5 mV tone on the input), against 174 and 106 mV at the wakes after 10 us. At ff_hot bp
-swings out within about 2 us of the sleep and is back within 1 mV of zero about 12 us later;
-with the sleep before the 0.5x wake stretched from 10 to 200 us, the step at ff_hot was 433 mV
-(the wake bench's ff_hot deck of that run with its pd_req changed, extracted core).
+42 us sleep (325 and 125 mV from its awake mean), and the wake at 1x after it steps bp by 326
+and 125 mV (with the bench's 5 mV tone on the input), against 174 and 106 mV at the wakes after
+10 us. At ff_hot bp swings out within about 2 us of the sleep and is back within 1 mV of zero
+about 12 us later; with the sleep before the 0.5x wake stretched from 10 to 200 us, the step at
+ff_hot was 433 mV (the wake bench's ff_hot deck of that run with its pd_req changed, extracted
+core).
 
 Results
 -------
