@@ -74,8 +74,8 @@ Pins
        each output loaded as in the cal bench by one input of a wlr_ota of the schematic, 53.6 fF
        at 1 MHz and tt (42.6 fF of the 40/0.4 um input device and the 11 fF well load CWA, cell
        at mid supply, design notes, Node budget); a heavier load lowers f0 and raises the
-       trimmed Q, and an input drawn as in the core, its two wells counted at 18.6 fF each as
-       the core's stand-in counts them, holds about 80 fF before its wiring
+       trimmed Q, and an input drawn as in the core, its two wells counted at 18.6 fF each (0.6 V,
+       tt) as the core's stand-in counts them, holds about 80 fF before its wiring
    * - iref
      - in
      - vdd
@@ -204,7 +204,8 @@ in qtrim_ctrl is lost when vddd_sw is off and returns through its reset.
      - Meaning
    * - C_NOM
      - 22
-     - reset code, alpha 1.44 before trim, one above the cal bench's trimmed code at tt (21)
+     - reset code, alpha 1.44 before trim, one above the cal bench's trimmed code at tt (21,
+       extracted core, CI run of 06bf1e4)
    * - N_B
      - 28
      - back-off in codes (alpha 0.56)
@@ -237,7 +238,7 @@ are the worst over the corners in the run named under Results.
      - 240 us at every corner
    * - last search step to bp within 1 mV of its mean
      - mute falls two cycles after the store strobe, and the input then settles
-     - 10.9 to 12.0 us (cal bench, CI run of 06bf1e4)
+     - 10.9 to 12.0 us (cal bench, extracted core, CI run of 06bf1e4)
    * - store strobe after the final code
      - 1 cycle
      - the retained register settles 8.5 to 12.9 ns after the strobe rises (aon bench)
@@ -255,7 +256,7 @@ are the worst over the corners in the run named under Results.
      - gates only
    * - pd_req rising during a search
      - pd rises when the search ends
-     - pd stays below 23 mV through the search (wake bench, CI run of 06bf1e4)
+     - pd stays below 23 mV through the search (wake bench, extracted core, CI run of 06bf1e4)
 
 Operating point
 ---------------
@@ -307,11 +308,11 @@ tt, about 98% of it devices, wiring and wells, and f0 lies well below the 1 MHz 
      - 697 to 761 kHz
 
 At a fixed process the PTAT reference raises f0 with temperature more than V_L lowers it. In the
-CI run of 06bf1e4 the retained bench (trim search on sos, bias and alpha_dac, PTAT reference)
-reads 665 kHz at -20 C and 1.08 V and 784 kHz at 85 C and 1.32 V at tt, 600 and 722 kHz at ss,
-and 731 and 828 kHz at ff, about as T^0.5. Against I_T the wake bench reads 388 and 1365 kHz at
-0.5x and 2x at tt, against 733 kHz at 1x in the cal bench, close to proportional, since V_L
-grows only slowly with the tail current.
+CI run of 06bf1e4 the retained bench (trim search on sos, bias and alpha_dac, PTAT reference,
+extracted core) reads 665 kHz at -20 C and 1.08 V and 784 kHz at 85 C and 1.32 V at tt, 600 and
+722 kHz at ss, and 731 and 828 kHz at ff, about as T^0.5. Against I_T the wake bench reads 388
+and 1365 kHz at 0.5x and 2x at tt, against 733 kHz at 1x in the cal bench, close to proportional,
+since V_L grows only slowly with the tail current.
 
 Supply current
 --------------
